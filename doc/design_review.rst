@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation of concrete cases at the
+worst corner. Each finding below has the case that failed, its severity, the change that answers
+it, and the bench or run of this repository that covers it. The run that gave each figure is
+named in the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Noise bench at tt, cap code 16, DAC midscale, with 3 nH of notch coil and a 25 mS
+       transconductance. The pair's negative conductance appears in the loop as a noisy negative
+       resistance that grows as 1/f^2 below resonance, so the notch adds about 0.9 to F - 1 as a
+       band mean instead of 0.15, and NF exceeds 5 dB at ss_hot.
+     - serious
+     - L1 = L2 = 2.0 nH and a wide M1 for about 36 mS of transconductance. The notch term is
+       budgeted frequency by frequency, and ss_hot is taken as the noise corner.
+     - ``noise`` bench at every corner, en high and en low, with the contributions of the pair,
+       DAC, notch coils, switches, M1, Lg and load printed.
+   * - DR2
+     - A DAC reference made from a bench voltage over rppd spans about 3 to 1 in the current the
+       pair needs over corners and cap codes. At ss_hot, cap code 31 has no working code, and at
+       ff_cold midscale over-cancels by 40 to 50 %.
+     - serious
+     - The DAC's nominal current comes from a reference that holds the pair's gm (a degenerated
+       replica of the pair device), and the off cells' loss flattens the need over cap codes.
+       Working codes must stay between 8 and 55.
+     - ``trim`` bench at every corner and over mismatch, printing each working code and the
+       delta estimate; ``startup`` bench.
+   * - DR3
+     - Stepping the DAC at the frequency found at midscale leaves a reactive residual of about
+       0.44 |delta| R_loss. With a 17 % delta at ss_hot, cap code 16, the depth is about 22 dB.
+     - serious
+     - Midscale tracks the need (DR2) to keep |delta| under 9 %, Z_x is held near 33 ohm by a
+       narrow M2, and the depth target is 28 dB at every corner.
+     - ``trim`` and ``tones`` benches at every corner.
+   * - DR4
+     - At ff_cold, cap code 0, midscale over-cancels and the dip of the raw output turns into a
+       peak, so the raw minimum lands on the sweep edge. Where a dip survives, the LNA's own
+       slope pulls the raw minimum about 40 MHz off resonance.
+     - serious
+     - The centre is the minimum of the ratio of the en-high trace to the en-low trace, refined
+       by a parabola. A minimum on an edge means no working code.
+     - Procedure tests on sloped, under- and over-cancelled synthetic traces from both sides;
+       ``centre`` and ``trim`` benches at ff_cold.
+   * - DR5
+     - At tt and 3.1 GHz an input Q of 1.14 puts S11 at exactly -7 dB before coil loss and the
+       pad, and about -6 dB with them.
+     - serious
+     - Input Q of 0.8 or less, with Lg plus Ls near 3.3 nH and the pad inside the match.
+     - ``ac`` bench at every corner, with S11 at 3.1 and 4.8 GHz printed.
+   * - DR6
+     - With cap_cmim at plus or minus 10 % the plan's capacitance ratio of 1.58 left no margin at
+       ff_cold, and the pair's pull took fc_high to about 5.77 GHz at the ss corners.
+     - serious
+     - A typical range of 4.80 to 6.20 GHz at midscale (ratio 1.67, pull included).
+     - ``centre`` bench at every corner and over mismatch, with the margins to 5.15 and
+       5.85 GHz printed.
+   * - DR7
+     - The CI estimate left out the mismatch rows and took the ring transient at 30 s.
+     - minor
+     - Ring stops at 55 ns and desense runs at typical only. The wall time of a whole CI run is
+       recorded with the core count.
+     - The README's record of the CI run.
+   * - DR8
+     - Arithmetic slips in the budget table (S21 of 16.3 dB, not 17; off resonance near 8.5 GHz).
+     - minor
+     - Corrected in the plan. None fails a row.
+     - None needed.
+   * - R2.1
+     - A code change by ``alterparam`` and ``reset`` might draw the mismatch again, so that one
+       sample mixes many dies and the trim keeps the luckiest draw.
+     - serious if true
+     - With ngspice 45 on this machine a reset kept the draw (two devices, seeds 1, 3, 5 and 7,
+       read before and after). Code pins are still driven from bench sources and changed with
+       ``alter`` only, without reset, and every bench that loops over codes reads its first code
+       again at the end and fails if the reading does not repeat.
+     - ``centre`` and ``dac`` benches (repeat block), the transistor reader's repeat check in
+       ``trim``.
