@@ -1,0 +1,16 @@
+* q-enhanced series notch from the cascode source to the decoupled supply
+.subckt notch x vdd vss en c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 vb_pair vb_dac
+xl1 x a coil l=2.0n
+xtank a b tail vdd vss en c0 c1 c2 c3 c4 vb_pair notch_tank
+xl2 b vdd coil l=2.0n
+xdac tail vdd vss en d0 d1 d2 d3 d4 d5 vb_dac notch_dac
+
+* own decoupling for the l2 return, kept apart from the load coil's
+xcdec1 vdd vss cap_cmim w=30u l=30u
+xcdec2 vdd vss cap_cmim w=30u l=30u
+
+* wire loads, estimates
+cwire_a a vss 10f
+cwire_b b vss 10f
+cwire_tail tail vss 20f
+.ends notch

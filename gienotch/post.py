@@ -1,0 +1,141 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+from .procedure import TraceError, find_centre
+
+CAP_CODES = 32
+REPEAT_CENTRE_MHZ = 0.5
+REPEAT_DAC_LSB = 0.1
+BAND = (3.1e9, 4.8e9)
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def _one_block(path):
+    blocks = measure.read_wrdata(path)
+    if len(blocks) != 1:
+        raise PostError(f"{path} holds {len(blocks)} blocks, expected one")
+    return blocks[0]
+
+
+def ac(folder):
+    block = _one_block(folder / "ac.txt")
+    frequency = block.scale.real
+    s11, s21 = measure.s_parameters(block["v(emf)"], block["v(rfin)"], block["v(bufout)"])
+    s11_db, s21_db = measure.db20(s11), measure.db20(s21)
+    return {
+        "s21_4g_db": measure.at_frequency(frequency, s21_db, 4e9),
+        "s11_max_db": measure.band_max(frequency, s11_db, *BAND),
+        "s11_3g1_db": measure.at_frequency(frequency, s11_db, BAND[0]),
+        "s11_4g8_db": measure.at_frequency(frequency, s11_db, BAND[1]),
+    }
+
+
+def noise(folder):
+    figures = {}
+    for state, prefix in (("on", "nf"), ("off", "nf_off")):
+        block = _one_block(folder / f"noise_{state}.txt")
+        figures[f"{prefix}_avg_db"] = measure.mean_noise_figure_db(block.scale, block["inoise_spectrum"], *BAND)
+
+    shares = measure.noise_shares(measure.read_values_file(folder / "noise_on_parts.txt"))
+    figures.update({f"noise_{group}_pct": share for group, share in shares.items()})
+    shares = measure.noise_shares(measure.read_values_file(folder / "noise_off_parts.txt"))
+    figures.update({f"noise_off_{group}_pct": share for group, share in shares.items()})
+    return figures
+
+
+def _centre_traces(path, count):
+    blocks = measure.read_wrdata(path)
+    if len(blocks) != count:
+        raise PostError(f"{path} holds {len(blocks)} blocks, expected {count}")
+    axis = blocks[0].scale.real
+    for number, block in enumerate(blocks):
+        if block.scale.size != axis.size or not np.allclose(block.scale.real, axis, rtol=1e-9, atol=0):
+            raise PostError(f"{path} block {number + 1} has another frequency axis")
+    return axis, [block["v(bufout)"] for block in blocks]
+
+
+def centre(folder):
+    axis, on = _centre_traces(folder / "centre_on.txt", CAP_CODES + 1)
+    off_axis, off = _centre_traces(folder / "centre_off.txt", CAP_CODES)
+    if off_axis.size != axis.size or not np.allclose(off_axis, axis, rtol=1e-9, atol=0):
+        raise PostError("centre_on.txt and centre_off.txt have different frequency axes")
+
+    centres, missing = [], []
+    for code in range(CAP_CODES):
+        found, reason = find_centre(axis, on[code], off[code])
+        centres.append(found)
+        if found is None:
+            missing.append(f"cap code {code}: {reason}")
+
+    repeat, reason = find_centre(axis, on[CAP_CODES], off[0])
+    if missing:
+        raise PostError("no centre, so the range fails. " + ". ".join(missing))
+    if repeat is None:
+        raise PostError(f"the repeated cap code 0 has no centre: {reason}")
+    repeat_mhz = abs(repeat - centres[0]) / 1e6
+    if repeat_mhz > REPEAT_CENTRE_MHZ:
+        raise PostError(f"cap code 0 read again moved by {repeat_mhz:.3f} MHz, more than {REPEAT_CENTRE_MHZ} MHz")
+
+    centres = np.array(centres)
+    return {
+        "fc_low_ghz": centres.min() / 1e9,
+        "fc_high_ghz": centres.max() / 1e9,
+        "fc_step_max_mhz": np.max(np.abs(np.diff(centres))) / 1e6,
+        "fc_low_margin_mhz": 5150 - centres.min() / 1e6,
+        "fc_high_margin_mhz": centres.max() / 1e6 - 5850,
+        "fc_repeat_mhz": repeat_mhz,
+    }
+
+
+def dac(folder):
+    blocks = measure.read_wrdata(folder / "dac.txt")
+    currents = np.concatenate([np.real(block["itail"]) for block in blocks])
+    figures = measure.dac_figures(currents)
+    if figures["repeat_lsb"] > REPEAT_DAC_LSB:
+        raise PostError(f"code 0 read again moved by {figures['repeat_lsb']:.3f} LSB, more than {REPEAT_DAC_LSB} LSB")
+    return figures
+
+
+def startup(folder):
+    path = folder / "run.log"
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    pairs = measure.read_values(path.read_text())
+    operating = measure.single_value(pairs, "tail_op_ua")
+    end = measure.single_value(pairs, "tail_end_ua")
+    return {"tail_ratio": measure.tail_ratio(operating, end)}
+
+
+BENCHES = {"ac": ac, "noise": noise, "centre": centre, "dac": dac, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m gienotch.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]](Path(os.environ["SIGNOFF_DIR"]))
+    except (MeasureError, TraceError, PostError) as error:
+        print(f"{arguments[0]} post failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{arguments[0]} post failed: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,334 @@
+import ctypes
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+PROJECT = Path(__file__).resolve().parent.parent
+CHAIN = PROJECT / "benches" / "chain.sp"
+LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
+
+CAP_SOURCES = ["vc0u", "vc1u", "vc2u", "vc3u", "vc4u"]
+DAC_SOURCES = ["vd0u", "vd1u", "vd2u", "vd3u", "vd4u", "vd5u"]
+ENABLE_SOURCE = "venu"
+
+# ngspice reports most failures as text only, so every command's output is screened
+FAILURE = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
+    r"no such command|no such vector|Unable to open|^Undefined parameter|^Too (few|many) parameters"
+)
+
+# relative tolerance of a repeated reading; a new mismatch draw moves it by percent
+REPEAT_TOLERANCE = 1e-4
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class RepeatError(SimulationError):
+    pass
+
+
+def deck_lines(header, netlist, chain=None, sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain"):
+    chain = Path(chain or CHAIN).resolve()
+    lines = [f"* {title}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+
+    # relative includes in the chain are taken from its own folder
+    for line in chain.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1).strip("\"'"))
+            if not target.is_absolute():
+                target = (chain.parent / target).resolve()
+            if not target.exists():
+                raise FileNotFoundError(f"{chain} includes {target}, which does not exist")
+            line = f".include {target}"
+        if re.match(r"\s*\.end\s*$", line, re.IGNORECASE):
+            continue
+        lines.append(line)
+
+    lines.extend(sources)
+    lines.append(".end")
+    return lines
+
+
+def environment_deck(sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise SimulationError(f"{name} is not set")
+        if not Path(os.environ[name]).is_file():
+            raise SimulationError(f"{name} names {os.environ[name]}, which does not exist")
+    return deck_lines(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sources=sources, title=title)
+
+
+def init_commands():
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return []
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"SPICE_USERINIT_DIR has no .spiceinit: {path}")
+    commands = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("*"):
+            commands.append(line)
+    return commands
+
+
+class _Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("realdata", ctypes.POINTER(ctypes.c_double)),
+        ("compdata", ctypes.POINTER(_Complex)),
+        ("length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class _Engine:
+    """The one libngspice instance of this process."""
+
+    _instance = None
+
+    @classmethod
+    def get(cls):
+        if cls._instance is None:
+            cls._instance = cls()
+        return cls._instance
+
+    def __init__(self):
+        self.output = []
+        self.exited = None
+        self.loaded = False
+        self.lib = ctypes.CDLL(LIBRARY)
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+
+        # keep the callbacks referenced, or ctypes frees them under ngspice
+        self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(self._status), _EXIT(self._exit))
+
+        # the shared library ignores SPICE_USERINIT_DIR, so its .spiceinit is replayed by hand
+        self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+        self.init_log = self.run_all(init_commands())
+
+    def _print(self, text, ident, user):
+        self.output.append(text.decode(errors="replace"))
+        return 0
+
+    def _status(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.exited = status
+        return 0
+
+    @staticmethod
+    def failures(lines):
+        return [line.split(" ", 1)[-1] for line in lines if FAILURE.search(line.split(" ", 1)[-1])]
+
+    def command(self, text):
+        self.output.clear()
+        result = self.lib.ngSpice_Command(text.encode())
+        lines = list(self.output)
+        errors = self.failures(lines)
+        if result != 0 or errors or self.exited is not None:
+            detail = "; ".join(dict.fromkeys(errors[-3:])) or "ngspice stopped"
+            raise SimulationError(f"'{text}' failed: {detail}")
+        return lines
+
+    def run_all(self, commands):
+        log = []
+        for text in commands:
+            log.extend(self.command(text))
+        return log
+
+    def load(self, lines):
+        self.output.clear()
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        result = self.lib.ngSpice_Circ(array)
+        output = list(self.output)
+        errors = self.failures(output)
+        if result != 0 or errors:
+            raise SimulationError("the deck did not load: " + ("; ".join(errors[-3:]) or "ngspice refused it"))
+        return output
+
+    def current_plot(self):
+        return self.lib.ngSpice_CurPlot().decode()
+
+    def vector(self, plot, name):
+        info = self.lib.ngGet_Vec_Info(f"{plot}.{name}".encode())
+        if not info:
+            raise SimulationError(f"plot {plot} has no vector {name}")
+        info = info.contents
+        if info.length <= 0:
+            raise SimulationError(f"vector {name} in plot {plot} is empty")
+        if info.compdata:
+            data = np.ctypeslib.as_array(ctypes.cast(info.compdata, ctypes.POINTER(ctypes.c_double)), shape=(info.length, 2))
+            return data[:, 0] + 1j * data[:, 1]
+        return np.ctypeslib.as_array(info.realdata, shape=(info.length,)).copy()
+
+
+class Reader:
+    """Readings of one die, with every code change made by alter on the chain's unit sources."""
+
+    def __init__(self, lines, output="v(bufout)", log=None):
+        self.engine = _Engine.get()
+        self.output = output
+        self.log = Path(log) if log else None
+        self.state = None
+        self.first = None
+        self.fallbacks = 0
+        if self.engine.loaded:
+            self.engine.command("destroy all")
+            self.engine.command("remcirc")
+            self.engine.loaded = False
+        self._write_log(self.engine.load(lines))
+        self.engine.loaded = True
+        self.engine.command(f"save {self._node(output)}")
+        self.saved = [self._node(output)]
+
+    @staticmethod
+    def _node(name):
+        name = name.strip()
+        match = re.fullmatch(r"v\((.+)\)", name, re.IGNORECASE)
+        if match:
+            return match.group(1)
+        match = re.fullmatch(r"i\((.+)\)", name, re.IGNORECASE)
+        if match:
+            return match.group(1) + "#branch"
+        return name
+
+    def _write_log(self, lines):
+        if self.log:
+            with self.log.open("a") as handle:
+                handle.writelines(line + "\n" for line in lines)
+
+    def _run(self, text):
+        self.engine.command("destroy all")
+        self._write_log([f"> {text}"])
+        output = self.engine.command(text)
+        self._write_log(output)
+        if any("transient op" in line.lower() for line in output):
+            self.fallbacks += 1
+        plot = self.engine.current_plot()
+        if plot == "const":
+            raise SimulationError(f"'{text}' made no plot")
+        return plot
+
+    def save(self, *names):
+        for name in names:
+            node = self._node(name)
+            if node not in self.saved:
+                self.saved.append(node)
+        self.engine.command("save " + " ".join(self.saved))
+
+    def set_codes(self, cap_code, dac_code, enable):
+        if not 0 <= cap_code < 32 or not 0 <= dac_code < 64:
+            raise ValueError(f"code out of range: cap {cap_code}, dac {dac_code}")
+        state = (cap_code, dac_code, bool(enable))
+        if state == self.state:
+            return
+        values = {ENABLE_SOURCE: int(bool(enable))}
+        values.update({name: (cap_code >> bit) & 1 for bit, name in enumerate(CAP_SOURCES)})
+        values.update({name: (dac_code >> bit) & 1 for bit, name in enumerate(DAC_SOURCES)})
+        for name, value in values.items():
+            self.engine.command(f"alter {name} dc = {value}")
+        self.state = state
+
+    def sweep(self, cap_code, dac_code, enable, frequencies):
+        frequencies = np.asarray(frequencies, dtype=float)
+        if frequencies.ndim != 1 or frequencies.size == 0:
+            raise ValueError("a sweep needs at least one frequency")
+        if frequencies.size > 1:
+            steps = np.diff(frequencies)
+            if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+                raise ValueError(".ac reads an evenly spaced, increasing grid only")
+        values = self._ac(cap_code, dac_code, enable, frequencies)
+        if self.first is None:
+            self.first = (cap_code, dac_code, enable, frequencies, values)
+        return values
+
+    def point(self, cap_code, dac_code, enable, frequency):
+        return self.sweep(cap_code, dac_code, enable, [frequency])[0]
+
+    def _ac(self, cap_code, dac_code, enable, frequencies):
+        self.set_codes(cap_code, dac_code, enable)
+        plot = self._run(f"ac lin {frequencies.size} {frequencies[0]:.9e} {frequencies[-1]:.9e}")
+        scale = self.engine.vector(plot, "frequency").real
+        values = self.engine.vector(plot, self.output)
+        if scale.size != frequencies.size or not np.allclose(scale, frequencies, rtol=1e-9, atol=0):
+            raise SimulationError(f"{plot} holds {scale.size} points, not the {frequencies.size} asked for")
+        values = np.asarray(values, dtype=complex)
+        if not np.all(np.isfinite(values)):
+            raise SimulationError(f"{plot} holds non-finite values of {self.output}")
+        return values
+
+    def operating_point(self, cap_code, dac_code, enable, names):
+        self.set_codes(cap_code, dac_code, enable)
+        self.save(*names)
+        plot = self._run("op")
+        result = {}
+        for name in names:
+            value = self.engine.vector(plot, name)
+            if value.size != 1 or not np.isfinite(value[0]):
+                raise SimulationError(f"operating point gave no finite {name}")
+            result[name] = float(np.real(value[0]))
+        return result
+
+    def transient(self, cap_code, dac_code, enable, step, stop, names, max_step=None, method=None):
+        self.set_codes(cap_code, dac_code, enable)
+        self.save(*names)
+        if method:
+            self.engine.command(f"option method={method}")
+        command = f"tran {step:.6e} {stop:.6e}"
+        if max_step:
+            command += f" 0 {max_step:.6e}"
+        plot = self._run(command)
+        time = self.engine.vector(plot, "time").real
+        if time.size < 2 or time[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"transient stopped at {time[-1] if time.size else 0:.4g} s of {stop:.4g} s")
+        result = {"time": time}
+        for name in names:
+            values = self.engine.vector(plot, name).real
+            if values.size != time.size or not np.all(np.isfinite(values)):
+                raise SimulationError(f"transient gave no usable {name}")
+            result[name] = values
+        return result
+
+    def alter(self, text):
+        self.engine.command(f"alter {text}")
+
+    def check_repeat(self):
+        if self.first is None:
+            raise SimulationError("there is no first reading to repeat")
+        cap_code, dac_code, enable, frequencies, values = self.first
+        again = self._ac(cap_code, dac_code, enable, frequencies)
+        error = np.max(np.abs(again - values)) / np.max(np.abs(values))
+        if not error <= REPEAT_TOLERANCE:
+            raise RepeatError(
+                f"the first reading (cap code {cap_code}, dac {dac_code}, en {int(enable)}) "
+                f"did not repeat: relative change {error:.2e}"
+            )
+        return error
+
+    def close(self):
+        if self.engine.loaded:
+            self.engine.command("destroy all")
+            self.engine.command("remcirc")
+            self.engine.loaded = False

@@ -1,0 +1,1 @@
+* no kit cells in the test chain

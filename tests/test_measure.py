@@ -1,0 +1,260 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gienotch import measure
+from gienotch.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_wrdata_appended_blocks():
+    blocks = measure.read_wrdata(CASES / "wrdata_ac.txt")
+    assert len(blocks) == 2
+    first, second = blocks
+    assert first.names == ["frequency", "v(emf)", "v(rfin)", "gain"]
+    assert np.allclose(first.scale, [0.5e9, 1e9, 1.5e9])
+
+    # 1/(1 + j f/1 GHz), then with twice the capacitance
+    assert first["v(rfin)"][1] == pytest.approx(0.5 - 0.5j)
+    assert second["rfin"][1] == pytest.approx(0.2 - 0.4j)
+    assert np.isrealobj(first["gain"])
+    assert np.allclose(first["gain"], np.abs(first["v(rfin)"]))
+    assert first["emf"][0] == 1
+
+
+def test_wrdata_noise_file():
+    (block,) = measure.read_wrdata(CASES / "wrdata_noise.txt")
+    assert block.names == ["frequency", "inoise_spectrum", "onoise_spectrum"]
+
+    # the source resistor alone, at 27 C
+    assert measure.mean_noise_figure_db(block.scale, block["inoise_spectrum"], 0.5e9, 1.5e9) == pytest.approx(
+        10 * math.log10(300.15 / 290), abs=1e-4
+    )
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        " 1.0 2.0\n",
+        " frequency v(a) v(a)\n 1.0 2.0 3.0\n 2.0 2.0\n",
+        " frequency v(a)\n 1.0 2.0 3.0\n",
+        " frequency v(a)\n 1.0 abc\n",
+        " frequency v(a)\n 1.0 nan\n",
+        " frequency v(a)\n",
+    ],
+)
+def test_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt")
+
+
+def test_values():
+    text = (
+        "tail_op_ua          =  3.5e+02\n"
+        "onoise_total_n.xdut.xr1.nr1_body 1/f noise = 1.2e-06\n"
+        "qmid = -7.5 at= 4.75e9\n"
+        "Note: no value here\n"
+    )
+    assert measure.read_values(text) == [
+        ("tail_op_ua", 350.0),
+        ("onoise_total_n.xdut.xr1.nr1_body 1/f noise", 1.2e-6),
+        ("qmid", -7.5),
+    ]
+    with pytest.raises(MeasureError):
+        measure.read_values("gain = nan\n")
+
+
+def test_single_value():
+    pairs = [("a", 1.0), ("b", 2.0), ("a", 1.0)]
+    assert measure.single_value(pairs, "a") == 1.0
+    with pytest.raises(MeasureError):
+        measure.single_value(pairs, "c")
+    with pytest.raises(MeasureError):
+        measure.single_value(pairs + [("a", 3.0)], "a")
+
+
+def test_s_parameters_known_load():
+    # 100 ohm input against 50 ohm: S11 = 1/3, and rfin at 2/3 of the EMF
+    emf = np.array([2.0 + 0j])
+    rfin = emf * 100 / 150
+    bufout = emf * 1.5j
+    s11, s21 = measure.s_parameters(emf, rfin, bufout)
+    assert s11[0] == pytest.approx(1 / 3)
+    assert s21[0] == pytest.approx(3j)
+    s11, _ = measure.s_parameters(emf, emf * 25 / 75, bufout)
+    assert s11[0] == pytest.approx(-1 / 3)
+    with pytest.raises(MeasureError):
+        measure.s_parameters(np.array([0j]), rfin, bufout)
+
+
+def test_band_figures_pick_the_worst_in_both_orders():
+    frequency = np.linspace(3e9, 5e9, 21)
+    rising = np.linspace(-20, -10, 21)
+    assert measure.band_max(frequency, rising, 3.1e9, 4.8e9) == pytest.approx(-11.0)
+    assert measure.band_max(frequency, rising, 3.15e9, 4.85e9) == pytest.approx(-10.75)
+    assert measure.band_max(frequency, rising[::-1], 3.1e9, 4.8e9) == pytest.approx(-10.5)
+    assert measure.band_max(frequency, rising[::-1], 3.15e9, 4.85e9) == pytest.approx(-10.75)
+    assert measure.at_frequency(frequency, rising, 4e9) == pytest.approx(-15)
+    with pytest.raises(MeasureError):
+        measure.band_max(frequency, rising, 2.9e9, 4.8e9)
+    with pytest.raises(MeasureError):
+        measure.at_frequency(frequency[:-1], rising, 4e9)
+
+
+def test_noise_figure_mean_of_factor_not_of_db():
+    frequency = np.linspace(3.1e9, 4.8e9, 11)
+    unit = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+    factor = np.where(frequency < 3.95e9, 2.0, 8.0)
+    inoise = unit * np.sqrt(factor)
+    expected = 10 * math.log10(measure.band_mean(frequency, factor, 3.1e9, 4.8e9))
+    assert measure.mean_noise_figure_db(frequency, inoise) == pytest.approx(expected)
+    assert measure.mean_noise_figure_db(frequency, unit * np.sqrt(2) * np.ones(11)) == pytest.approx(3.0103, abs=1e-4)
+    with pytest.raises(MeasureError):
+        measure.mean_noise_figure_db(frequency, -inoise)
+
+
+def test_band_mean_interpolates_edges():
+    frequency = np.array([3e9, 4e9, 5e9])
+    assert measure.band_mean(frequency, np.array([0.0, 1.0, 2.0]), 3e9, 5e9) == pytest.approx(1.0)
+    assert measure.band_mean(frequency, np.array([0.0, 1.0, 2.0]), 3.5e9, 4.5e9) == pytest.approx(1.0)
+
+
+def test_noise_groups():
+    assert measure.noise_group("n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos") == "pair"
+    assert measure.noise_group("n.xdut.xnotch.xtank.xpair2.nsg13_lv_nmos") == "pair"
+    assert measure.noise_group("n.xdut.xnotch.xtank.xbit4.xsw2.nsg13_lv_nmos") == "switches"
+    assert measure.noise_group("r.xdut.xnotch.xl1.rskin") == "coils"
+    assert measure.noise_group("r.xdut.xnotch.xl2.rseries") == "coils"
+    assert measure.noise_group("n.xdut.xnotch.xdac.xm1.nsg13_lv_nmos") == "dac"
+    assert measure.noise_group("n.xdut.xlna.xm1.nsg13_lv_nmos") == "m1"
+    assert measure.noise_group("n.xdut.xlna.xm2.nsg13_lv_nmos") == "m2"
+    assert measure.noise_group("n.xdut.xlna.xrbl.nrppd") == "bleed"
+    assert measure.noise_group("r.xdut.xlna.xlg.rseries") == "lg"
+    assert measure.noise_group("r.xdut.xlna.xld.rskin") == "load"
+    assert measure.noise_group("n.xdut.xlna.xrl.nrppd") == "load"
+    assert measure.noise_group("r.xdut.xlna.xls.rseries") is None
+    assert measure.noise_group("rsrc") is None
+
+
+def test_noise_shares():
+    pairs = [
+        ("onoise_total", 10.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos", 6.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_idid", 5.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_rgate", 2.0),
+        ("onoise_total_n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos", 4.0),
+        ("onoise_total_n.xdut.xnotch.xtank.xpair2.nsg13_lv_nmos", 3.0),
+        ("onoise_total_rsrc", 5.0),
+        ("onoise_total_rsrc_thermal", 5.0),
+        ("inoise_total_rsrc", 50.0),
+    ]
+    shares = measure.noise_shares(pairs)
+    assert shares["m1"] == pytest.approx(36.0)
+    assert shares["pair"] == pytest.approx(25.0)
+    assert shares["dac"] == 0
+    with pytest.raises(MeasureError):
+        measure.noise_shares(pairs[1:])
+    with pytest.raises(MeasureError):
+        measure.noise_shares([("onoise_total", 1.0)])
+
+
+def test_dac_figures():
+    currents = np.concatenate([(32 + np.arange(64)) * 15e-6, [32 * 15e-6]])
+    figures = measure.dac_figures(currents)
+    assert figures["step_min_lsb"] == pytest.approx(1.0)
+    assert figures["span_ratio"] == pytest.approx(95 / 32)
+    assert figures["repeat_lsb"] == pytest.approx(0.0)
+
+    # sinking currents read negative and give the same figures
+    assert measure.dac_figures(-currents)["step_min_lsb"] == pytest.approx(1.0)
+
+    # a step back at the 31 to 32 carry, in both orders of magnitude
+    bent = currents.copy()
+    bent[32:64] -= 1.5 * 15e-6
+    bent[64] = bent[0] + 0.2 * 15e-6
+    figures = measure.dac_figures(bent)
+    assert figures["step_min_lsb"] == pytest.approx(-0.5 * 64 / 62.5)
+    assert figures["repeat_lsb"] == pytest.approx(0.2 * 64 / 62.5)
+    low = currents.copy()
+    low[5] -= 0.8 * 15e-6
+    assert measure.dac_figures(low)["step_min_lsb"] == pytest.approx(0.2)
+
+    with pytest.raises(MeasureError):
+        measure.dac_figures(currents[:64])
+    with pytest.raises(MeasureError):
+        measure.dac_figures(np.where(np.arange(65) == 3, np.nan, currents))
+
+
+def test_tail_ratio():
+    assert measure.tail_ratio(400.0, 396.0) == pytest.approx(0.99)
+    assert measure.tail_ratio(396.0, 400.0) == pytest.approx(400 / 396)
+    with pytest.raises(MeasureError):
+        measure.tail_ratio(0.0, 1.0)
+
+
+def ringing(decay, stop=55e-9, kick=1e-9, step=2e-12, baseline=0.3):
+    time = np.arange(0, stop, step)
+    after = np.clip(time - kick, 0, None)
+    signal = baseline + np.where(time >= kick, np.exp(-after / decay) * np.sin(2 * np.pi * 6e9 * after), 0)
+    return time, signal
+
+
+def test_settle_time_known_decay():
+    time, signal = ringing(2e-9)
+    settle = measure.settle_time(time, signal, 1e-9)
+    peak = np.exp(-(1 / 24e9) / 2e-9)
+    assert settle == pytest.approx(2e-9 * math.log(1 / (0.1 * peak)), abs=0.2e-9)
+
+    time, slower = ringing(4e-9)
+    assert measure.settle_time(time, slower, 1e-9) == pytest.approx(2 * settle, rel=0.05)
+
+
+def test_settle_time_never():
+    time, signal = ringing(1.0)
+    assert measure.settle_time(time, signal, 1e-9) is None
+
+
+def test_settle_time_bad_input():
+    time, signal = ringing(2e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time[:-1], signal, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, signal, 60e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.where(time > 5e-9, np.nan, signal), 1e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.full_like(time, 0.3), 1e-9)
+
+
+def test_tone_amplitudes():
+    # uneven steps as a transient gives them
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(1e-12, 4e-12, 8000))
+    signal = 0.2 + 0.03 * np.cos(2 * np.pi * 4e9 * time + 0.7) + 0.001 * np.sin(2 * np.pi * 5.43e9 * time - 1.1)
+    tone, blocker = measure.tone_amplitudes(time, signal, [4e9, 5.43e9], 4e-9, 14e-9)
+    assert tone == pytest.approx(0.03, rel=1e-3)
+    assert blocker == pytest.approx(0.001, rel=1e-2)
+    blocker, tone = measure.tone_amplitudes(time, signal, [5.43e9, 4e9], 4e-9, 14e-9)
+    assert tone == pytest.approx(0.03, rel=1e-3)
+
+    with pytest.raises(MeasureError):
+        measure.tone_amplitudes(time, signal, [4e9], 4e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitudes(time[:-1], signal, [4e9], 4e-9, 14e-9)
+
+
+def test_dbm_to_peak():
+    # -30 dBm available from 50 ohm is 1 uW, 7.07 mV rms across a matched load, 20 mV peak EMF
+    assert measure.dbm_to_peak(-30) == pytest.approx(0.02)
+    assert measure.dbm_to_peak(-40) == pytest.approx(0.02 / math.sqrt(10))

@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+import pytest
+
+from gienotch import measure, post
+from gienotch.procedure import SWEEP
+
+from test_procedure import Notch
+
+
+def write_blocks(path, blocks, append=False):
+    """Write blocks as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    with path.open("a" if append else "w") as handle:
+        for scale_name, scale, vectors in blocks:
+            names, columns = [scale_name], [np.asarray(scale, dtype=float)]
+            for name, values in vectors.items():
+                values = np.asarray(values)
+                if np.iscomplexobj(values):
+                    names += [name, name]
+                    columns += [values.real, values.imag]
+                else:
+                    names.append(name)
+                    columns.append(values)
+            handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+            for row in np.column_stack(columns):
+                handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+def run(monkeypatch, folder, bench, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main([bench])
+    output = capsys.readouterr()
+    return status, dict(measure.read_values(output.out)), output.err
+
+
+def test_ac(tmp_path, monkeypatch, capsys):
+    frequency = np.linspace(3.1e9, 4.8e9, 18)
+    emf = np.full(frequency.size, 1 + 0j)
+    reflection = np.linspace(0.2, 0.4, frequency.size)
+    rfin = (1 + reflection) / 2
+    bufout = 2.5 * np.exp(-1j * frequency / 1e9) * np.ones(frequency.size)
+    write_blocks(tmp_path / "ac.txt", [("frequency", frequency, {"v(emf)": emf, "v(rfin)": rfin, "v(bufout)": bufout})])
+
+    status, figures, _ = run(monkeypatch, tmp_path, "ac", capsys)
+    assert status == 0
+    assert figures["s21_4g_db"] == pytest.approx(20 * math.log10(5), abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert figures["s11_3g1_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
+    assert figures["s11_4g8_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+
+
+def test_ac_missing_and_garbled(tmp_path, monkeypatch, capsys):
+    status, figures, error = run(monkeypatch, tmp_path, "ac", capsys)
+    assert status == 1 and not figures and "missing" in error
+    (tmp_path / "ac.txt").write_text(" frequency v(emf) v(emf)\n 3e9 1 0\n 4e9 1\n")
+    status, figures, _ = run(monkeypatch, tmp_path, "ac", capsys)
+    assert status == 1 and not figures
+
+
+def noise_files(folder, factor_on, factor_off):
+    frequency = np.linspace(3e9, 5e9, 41)
+    unit = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+    for state, factor in (("on", factor_on), ("off", factor_off)):
+        write_blocks(
+            folder / f"noise_{state}.txt",
+            [("frequency", frequency, {"inoise_spectrum": unit * math.sqrt(factor) * np.ones(41), "onoise_spectrum": np.ones(41)})],
+        )
+        (folder / f"noise_{state}_parts.txt").write_text(
+            "onoise_total = 1.000000e-04\n"
+            "onoise_total_n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos = 3.000000e-05\n"
+            "onoise_total_n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos_idid = 2.900000e-05\n"
+            "onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos = 5.000000e-05\n"
+            "onoise_total_r.xdut.xnotch.xl1.rskin = 2.000000e-05\n"
+        )
+
+
+def test_noise(tmp_path, monkeypatch, capsys):
+    noise_files(tmp_path, 2.0, 1.5)
+    status, figures, _ = run(monkeypatch, tmp_path, "noise", capsys)
+    assert status == 0
+    assert figures["nf_avg_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+    assert figures["nf_off_avg_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-4)
+    assert figures["noise_pair_pct"] == pytest.approx(9.0)
+    assert figures["noise_m1_pct"] == pytest.approx(25.0)
+    assert figures["noise_coils_pct"] == pytest.approx(4.0)
+    assert figures["noise_dac_pct"] == 0
+
+
+def test_noise_missing_parts(tmp_path, monkeypatch, capsys):
+    noise_files(tmp_path, 2.0, 1.5)
+    (tmp_path / "noise_off_parts.txt").unlink()
+    status, _, error = run(monkeypatch, tmp_path, "noise", capsys)
+    assert status == 1 and "noise_off_parts.txt" in error
+
+
+def centre_files(folder, centres, repeat=None, off_count=32):
+    on, off = [], []
+    for code, centre in enumerate(centres):
+        notch = Notch(centre)
+        on.append(("frequency", SWEEP, {"v(bufout)": notch.sweep(code, 32, True, SWEEP)}))
+        off.append(("frequency", SWEEP, {"v(bufout)": notch.sweep(code, 32, False, SWEEP)}))
+    repeat = centres[0] if repeat is None else repeat
+    on.append(("frequency", SWEEP, {"v(bufout)": Notch(repeat).sweep(0, 32, True, SWEEP)}))
+    write_blocks(folder / "centre_on.txt", on)
+    write_blocks(folder / "centre_off.txt", off[:off_count])
+
+
+CENTRES = np.linspace(6.2e9, 4.8e9, 32) + np.where(np.arange(32) == 20, 20e6, 0)
+
+
+def test_centre(tmp_path, monkeypatch, capsys):
+    centre_files(tmp_path, CENTRES)
+    status, figures, _ = run(monkeypatch, tmp_path, "centre", capsys)
+    assert status == 0
+    step = 1.4e9 / 31
+    assert figures["fc_low_ghz"] == pytest.approx(4.8, abs=1e-4)
+    assert figures["fc_high_ghz"] == pytest.approx(6.2, abs=1e-4)
+    assert figures["fc_step_max_mhz"] == pytest.approx((step + 20e6) / 1e6, abs=0.1)
+    assert figures["fc_low_margin_mhz"] == pytest.approx(350, abs=0.1)
+    assert figures["fc_high_margin_mhz"] == pytest.approx(350, abs=0.1)
+
+
+def test_centre_step_in_both_directions(tmp_path, monkeypatch, capsys):
+    centres = np.linspace(6.2e9, 4.8e9, 32) - np.where(np.arange(32) == 20, 20e6, 0)
+    centre_files(tmp_path, centres)
+    _, figures, _ = run(monkeypatch, tmp_path, "centre", capsys)
+    assert figures["fc_step_max_mhz"] == pytest.approx((1.4e9 / 31 + 20e6) / 1e6, abs=0.1)
+
+
+def test_centre_repeat_moved(tmp_path, monkeypatch, capsys):
+    centre_files(tmp_path, CENTRES, repeat=CENTRES[0] + 1e6)
+    status, figures, error = run(monkeypatch, tmp_path, "centre", capsys)
+    assert status == 1 and not figures and "moved" in error
+
+
+def test_centre_missing_code(tmp_path, monkeypatch, capsys):
+    centres = CENTRES.copy()
+    centres[31] = 4.3e9
+    centre_files(tmp_path, centres)
+    status, figures, error = run(monkeypatch, tmp_path, "centre", capsys)
+    assert status == 1 and not figures and "cap code 31" in error
+
+
+def test_centre_wrong_block_count(tmp_path, monkeypatch, capsys):
+    centre_files(tmp_path, CENTRES, off_count=31)
+    status, _, error = run(monkeypatch, tmp_path, "centre", capsys)
+    assert status == 1 and "31 blocks" in error
+
+
+def test_dac(tmp_path, monkeypatch, capsys):
+    currents = np.concatenate([(32 + np.arange(64)) * -15e-6, [-32 * 15e-6]])
+    currents[40] += 0.5 * 15e-6
+    write_blocks(tmp_path / "dac.txt", [("code", np.arange(65), {"itail": currents})])
+    status, figures, _ = run(monkeypatch, tmp_path, "dac", capsys)
+    assert status == 0
+    assert figures["step_min_lsb"] == pytest.approx(0.5)
+    assert figures["span_ratio"] == pytest.approx(95 / 32)
+
+
+def test_dac_appended(tmp_path, monkeypatch, capsys):
+    currents = np.concatenate([(32 + np.arange(64)) * 15e-6, [32 * 15e-6 + 0.2 * 15e-6]])
+    for code, current in enumerate(currents):
+        write_blocks(tmp_path / "dac.txt", [("time", [0.0], {"itail": [current]})], append=code > 0)
+    status, figures, error = run(monkeypatch, tmp_path, "dac", capsys)
+    assert status == 1 and "0.2" in error
+
+
+def test_startup(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Circuit: startup\ntail_op_ua          =  4.000000e+02\ntail_end_ua = 3.920000e+02\n")
+    status, figures, _ = run(monkeypatch, tmp_path, "startup", capsys)
+    assert status == 0
+    assert figures["tail_ratio"] == pytest.approx(0.98)
+
+
+def test_startup_missing_value(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("tail_op_ua = 4.0e+02\n")
+    status, _, error = run(monkeypatch, tmp_path, "startup", capsys)
+    assert status == 1 and "tail_end_ua" in error
+
+
+def test_unknown_bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["trim"]) == 2

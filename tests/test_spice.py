@@ -1,0 +1,116 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gienotch import procedure, spice
+
+CASES = Path(__file__).parent / "cases"
+
+# the test notch: 2 nH with 0.4 pF plus 2 fF a cap code, 1 ohm at dac code 40
+INDUCTANCE = 2e-9
+
+
+def capacitance(code):
+    return 0.4e-12 + 2e-15 * code
+
+
+def deck(sources=("vsrc emf 0 dc 0 ac 1",)):
+    return spice.deck_lines(CASES / "header.spice", CASES / "cells.spice", chain=CASES / "chain_rlc.sp", sources=sources)
+
+
+@pytest.fixture
+def reader():
+    reader = spice.Reader(deck())
+    yield reader
+    reader.close()
+
+
+def test_deck_resolves_the_chain_includes():
+    lines = deck()
+    assert lines[0].startswith("*")
+    assert f".include {(CASES / 'notch_rlc.sp').resolve()}" in lines
+    assert lines[-2:] == ["vsrc emf 0 dc 0 ac 1", ".end"]
+
+
+def test_deck_with_a_missing_include(tmp_path):
+    chain = tmp_path / "chain.sp"
+    chain.write_text("* chain\n.include ../circuits/none.sp\n")
+    with pytest.raises(FileNotFoundError):
+        spice.deck_lines(CASES / "header.spice", CASES / "cells.spice", chain=chain)
+
+
+@pytest.mark.parametrize("cap_code", [0, 16, 31])
+def test_trim_on_the_test_notch(reader, cap_code):
+    result = procedure.trim(reader, cap_code)
+    centre = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance(cap_code)))
+    assert result.centre == pytest.approx(centre, rel=2e-5)
+    assert result.working_code == 40
+    assert result.depth_db == pytest.approx(20 * math.log10(51), abs=0.05)
+    assert reader.check_repeat() < spice.REPEAT_TOLERANCE
+
+
+def test_codes_reach_the_unit_sources(reader):
+    # 0.5 ohm a code away from 40, against the 50 ohm source, at the code-0 centre
+    centre = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance(0)))
+    for code, ohms in ((40, 1.0), (32, 5.0), (63, 12.5), (0, 21.0)):
+        assert abs(reader.point(0, code, True, centre)) == pytest.approx(ohms / (ohms + 50), rel=1e-3)
+    assert abs(reader.point(0, 40, False, centre)) == pytest.approx(1, rel=1e-3)
+
+
+def test_operating_point(reader):
+    values = reader.operating_point(16, 40, True, ["v(vdd)", "i(vsup)", "v(c4)"])
+    assert values["v(vdd)"] == pytest.approx(1.2)
+    assert values["v(c4)"] == pytest.approx(1.2)
+    assert values["i(vsup)"] == pytest.approx(0, abs=1e-12)
+
+
+def test_repeat_fails_on_another_circuit(reader):
+    reader.sweep(0, 32, True, procedure.SWEEP)
+    reader.alter("l.xdut.lnotch = 2.01n")
+    with pytest.raises(spice.RepeatError):
+        reader.check_repeat()
+
+
+def test_repeat_needs_a_first_reading(reader):
+    with pytest.raises(spice.SimulationError):
+        reader.check_repeat()
+
+
+def test_uneven_grid_is_refused(reader):
+    with pytest.raises(ValueError):
+        reader.sweep(0, 32, True, [5e9, 5.1e9, 5.3e9])
+
+
+def test_transient_tone():
+    sources = ("vsrc emf tone dc 0 ac 1 sin(0 0.1 4e9)", "vblk tone 0 dc 0 sin(0 0 5e9)")
+    reader = spice.Reader(deck(sources))
+    centre = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance(0)))
+    reader.alter(f"@vblk[sin] = [ 0 0.2 {centre:.6e} ]")
+    run = reader.transient(0, 40, True, 5e-12, 6e-9, ["v(bufout)"], max_step=5e-12)
+    assert run["time"][-1] == pytest.approx(6e-9)
+    assert run["v(bufout)"].size == run["time"].size
+    assert np.max(np.abs(run["v(bufout)"])) < 0.3
+    reader.close()
+
+
+def test_failed_analysis_raises():
+    reader = spice.Reader(deck(("vsrc emf 0 dc 0 ac 1", "vshort emf 0 dc 1")))
+    with pytest.raises(spice.SimulationError):
+        reader.sweep(0, 32, True, procedure.SWEEP)
+    with pytest.raises(spice.SimulationError):
+        reader.operating_point(0, 32, True, ["v(vdd)"])
+    reader.close()
+
+
+def test_unknown_vector_raises(reader):
+    with pytest.raises(spice.SimulationError):
+        reader.operating_point(0, 32, True, ["v(nowhere)"])
+
+
+def test_bad_code_raises(reader):
+    with pytest.raises(ValueError):
+        reader.sweep(32, 0, True, procedure.SWEEP)
+    with pytest.raises(ValueError):
+        reader.sweep(0, 64, True, procedure.SWEEP)
