@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gienotch.toml
 
-.PHONY: setup run check test signoff desense
+.PHONY: setup run check test signoff desense sweep
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,3 +24,7 @@ check: test signoff
 
 desense: setup
 	signoff sim $(CONFIG) desense --corner tt
+
+# the tester procedure over all 32 cap codes on transistors, misses listed
+sweep: setup
+	signoff sim $(CONFIG) sweep --corner $(or $(CORNER),tt)

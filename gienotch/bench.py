@@ -244,7 +244,20 @@ def run_desense():
     finish(reader)
 
 
-BENCHES = {"trim": run_trim, "ring": run_ring, "tones": run_tones, "desense": run_desense}
+def run_sweep():
+    reader = open_reader("sweep")
+    results = trim_all(reader, range(32))
+    for result in results:
+        if result.found:
+            figure(f"working_code_c{result.cap_code}", result.working_code)
+            figure(f"depth_c{result.cap_code}_db", result.depth_db)
+    misses = [result.cap_code for result in results if not result.found]
+    figure("codes_found", len(results) - len(misses))
+    note("misses: " + (", ".join(f"cap code {code}" for code in misses) or "none"))
+    finish(reader)
+
+
+BENCHES = {"trim": run_trim, "ring": run_ring, "tones": run_tones, "desense": run_desense, "sweep": run_sweep}
 
 
 def main(arguments):

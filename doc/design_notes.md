@@ -15,3 +15,110 @@ between 4.93 and 5.04 over that range, while the effective inductance falls by 8
 An instance `m1 ... sg13_lv_nmos` stops ngspice with "could not find a valid modelname". The
 kit's MOS models are subcircuits around the PSP model, so every transistor is an `x` instance,
 and its operating point is read as `@n.xNAME.nsg13_lv_nmos[gm]`.
+
+## Noise figure missed with the notch on
+
+The first LNA (M1 of 240 um at 4.4 mA, about 0.4 pF of added gate-source cmim) gave 5.2 dB mean NF
+at tt with the notch on. Toward 4.8 GHz the notch's impedance falls, so the pair's and M2's noise
+reach the output, and NF reached about 9 dB at the band edge. The transconductance from the source
+was raised instead: a smaller added cmim (6 by 6 um), Lg of 3.2 nH, Ls of 0.45 nH and M1 of 300 um
+at 6.6 mA. The mean NF at tt is now 3.4 dB.
+
+## Cascode source too low at the slow corners
+
+More current through M2 pulled x down to 0.24 V at ss_hot, which left the pair almost no drain
+headroom. An rppd bleed of about 270 ohm from vdd to x now carries 2.5 mA past M2, and M2 was
+widened to 140 um to run at a lower current density.
+
+## Z_x far below 33 ohm
+
+x carries about 1 pF (M1's drain and M2's source) besides gm2, so the impedance into x at 5.5 GHz is
+15.6 ohm at tt and 13.7 ohm at ff_cold, not the planned 33 ohm. A cut with 26 ohm failed the noise
+row. The depth budget is therefore met by a smaller residual rather than by Z_x.
+
+## Buffer and mixer load
+
+The first buffer (120 um at 4.5 mA) lost 5.1 dB into 50 ohm. It was widened to 200 um at 6.6 mA
+and now loses 4.1 dB. The mixer's 5 kohm gate-bias resistors each added about 0.01 to F - 1 and
+were raised to about 20 kohm.
+
+## Pair too weak
+
+With 24 um pair devices, 75 fF coupling caps and 0.9 mA of tail, the best dip at tt was 17.5 dB
+even at DAC code 63, because the loop loss was 35 to 40 ohm, not 32. The pair is now 36 um with
+10 by 10 um coupling caps, and the nominal tail is about 1.2 mA.
+
+## Replica reference did not track
+
+A DAC reference built on a 0.13 um replica of the pair device gave 0.81 mA at ss_cold and 1.6 mA
+at ff_cold, so ss_hot had no working code and ff_cold lost its centre. A beta multiplier of 1 um
+devices in weak inversion narrowed the spread but did not close it (see the pending list).
+
+## Start-up device leaked
+
+A start-up device gated straight from vb_dac stayed on once the reference node sat near 0.2 V, and
+its leakage set the current. The start-up now drives a kick node that a copy of the reference pulls
+low once the reference carries current.
+
+## Headroom of vb_pair
+
+At vb_pair = 0.85 V the pair device on node a is in triode at ss_cold, where x is only 0.32 V. At
+0.75 V the DAC is starved (tail at 0.12 V, span 2.66 at ss_hot). vb_pair is 0.82 V, with 2 um
+steering switches in the DAC.
+
+## Mirror mismatch lost a centre
+
+With a 2 by 1 um PMOS mirror in weak inversion, one of eight mismatch samples lost the centre of
+cap code 0. The mirror is now 2 um long, and all eight samples keep their centres.
+
+## Gear damped the ringing in transients
+
+The tones bench first gave 20 dB of rejection against 35 dB of depth in .ac. At 5 ps steps gear
+integration damps an undamped 6 GHz ring with a time constant near 17 ns, which fills the notch and
+would hide a failing ring. Transients now integrate with trap, at 5 ps for ring and 2 ps for tones,
+where 2 ps and 1 ps agree.
+
+## Rejection falls at a strong blocker
+
+At tt the small-signal depth at cap code 16 is 35 dB, and the transient rejection is 36 dB with a
+-50 dBm blocker, 35 dB at -40 dBm and 25 to 29 dB at -30 dBm. The pair's conductance compresses at
+the blocker's swing across the tank, so the residual grows with level.
+
+## Settle time on a ringing trace
+
+A ringing trace dips below 10 % between its peaks, so its first fall below the threshold is no
+settling. The settle time is taken at the last fall through the threshold, and a fall within the
+last 2 ns of the run counts as not settled.
+
+## DAC midscale did not follow the pair over corners
+
+With a PTAT-over-rppd reference alone, midscale over-cancelled at ff_cold, where every cap code
+lost its centre, and the working codes at ss_cold were 56 to 62, above the 55 that leaves room for
+code + 8. The pair's need is nearly flat over process (1.0 mA at ff_cold, 1.05 at ss_cold) and rises
+about 24 % from -20 to 85 C, while rppd moves 22 % between the ff and ss corners. The PTAT voltage
+itself was 21 % higher at ff than at ss with 1 um devices, and 14 % with 4 um devices. A second loop
+that holds VGS across an rppd now adds about 36 % of the current. Its VGS rises at ss as rppd does,
+which cancels most of the resistor's corner. The working codes at cap codes 0, 16 and 31 are then
+23 to 53 over the four corners (trim bench, one die each).
+
+## Midscale raised by 5 % lost ff_cold
+
+With midscale 5 % higher, ff_cold found only two of the three cap codes and the depth fell to
+23.2 dB, because midscale over-cancelled again. ff_cold needs a working code of about 23 or more,
+so the window over corners is about 32 codes wide, with two codes to spare at each end.
+
+## Starved VGS loop at ss_cold
+
+The PMOS of the VGS loop had about 0.1 V left at 1.08 V and -20 C and gave 7.4 uA instead of 10 uA.
+Widening it to 16 um leaves about 0.2 V.
+
+## Sink diode finger width
+
+Widening the unit sinks without matching the width of the diode's fingers moved the mirror ratio by
+23 %. The diode is built from fingers of exactly the unit sink's width.
+
+## Sinks give less current at ss_cold
+
+At ss_cold the tail sits at 0.17 V while the sink diode is at 0.33 V, so the sinks give about 13 %
+less than at ff, relative to the diode. Wider or longer sinks, a series rppd in the diode and a
+higher vb_pair moved every corner by about the same amount, so none was kept.
