@@ -292,14 +292,20 @@ def tail_ratio(operating, end):
     return end / operating
 
 
-def settle_time(time, signal, kick, fraction=0.1, quiet=2e-9):
-    """Time after the kick until |signal - baseline| stays below fraction of its peak; None if it never does."""
+def transient(time, signal):
+    """A transient's time and signal as arrays, refused if empty, ragged, unordered or not finite."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size < 3 or time.size != signal.size or np.any(np.diff(time) <= 0):
         raise MeasureError("the transient is empty, ragged or not increasing in time")
     if not np.all(np.isfinite(signal)):
         raise MeasureError("the transient holds non-finite values")
+    return time, signal
+
+
+def settle_time(time, signal, kick, fraction=0.1, quiet=2e-9):
+    """Time after the kick until |signal - baseline| stays below fraction of its peak; None if it never does."""
+    time, signal = transient(time, signal)
     before = time < kick
     if not np.any(before) or not np.any(~before):
         raise MeasureError("the kick is not inside the run")
@@ -329,12 +335,7 @@ def settle_time(time, signal, kick, fraction=0.1, quiet=2e-9):
 
 def tone_amplitudes(time, signal, frequencies, start, stop):
     """Amplitudes at the given frequencies by a least-squares fit of DC, cosine and sine over a window."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.size < 3 or time.size != signal.size or np.any(np.diff(time) <= 0):
-        raise MeasureError("the transient is empty, ragged or not increasing in time")
-    if not np.all(np.isfinite(signal)):
-        raise MeasureError("the transient holds non-finite values")
+    time, signal = transient(time, signal)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError("the fit window is not inside the run")
 

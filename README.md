@@ -1,0 +1,102 @@
+# gienotch
+
+gienotch is a 3.1 to 4.8 GHz low-noise amplifier for a UWB presence-radar sensor on IHP SG13G2. An
+inductively degenerated cascode drives the gates of an I/Q mixer pair and a source-follower test
+buffer into 50 ohm. A series L1-C-L2 notch hangs from the cascode source to the decoupled supply.
+At its resonance it steers the signal current of the input device away from the cascode, and a
+cross-coupled pair across the capacitor bank cancels the loss of the coils and switches. A
+production tester finds the notch with a test tone and trims the pair's tail current, so that a
+5.15 to 5.85 GHz WLAN blocker is removed by at least 25 dB. Supply is 1.2 V (1.08 to 1.32 V) over
+-20 to 85 C.
+
+```
+                      vdd
+                       |
+                   Ld || rl
+                       |
+  mixer_iq  <----+-----+ rfout
+  buffer    <----+     |
+  (bufout, 50 ohm)     M2  gate at vdd
+                       |
+                       x --- L1 --- a --+-- cap bank: base cell, 1 2 4 8 16 units --+-- b --- L2 --- vdd
+                       |                +-- cross-coupled pair, cmim-coupled gates -+
+  rfin -- Cac -- Lg -- M1                             |
+   |                   |                            tail --- notch_dac (6 bits)
+  pad                  Ls
+                       |
+                      vss
+```
+
+The notch follows the current-mode notch at the cascode source of A. Vallese, "Analysis and Design
+of a Notch Filter for the Rejection of Interference in UWB Systems and its Application to a 0.13-um
+CMOS Receiver Front-End" (doctoral thesis, University of Padova, 2008), sections 3.1 to 3.3, reduced
+to one series resonance.
+
+## Results
+
+Every figure below is from the schematic (transistors, coils as lumped models, wire loads as
+estimates), from one run of `signoff sim signoff/gienotch.toml ac noise centre dac startup trim
+ring tones desense` on commit 75ad53a. Corners are those of the specification: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), with the matching
+resistor and capacitor corners. The in-band benches run at cap code 16, DAC midscale and en high.
+Nothing is drawn or extracted yet, and no figure comes from a model.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 4 GHz (dB) | at least 11 | 20.4 | 19.4 | 18.5 | 21.7 |
+| Worst S11, 3.1 to 4.8 GHz (dB) | at most -7 | -9.3 | -9.9 | -9.1 | -9.2 |
+| S11 at 4.8 GHz (dB) | | -11.7 | -13.7 | -14.1 | -11.0 |
+| Mean NF, 3.1 to 4.8 GHz, notch on (dB) | at most 5.0, stretch 3.5 at tt | 3.35 | 3.57 | 4.54 | 2.64 |
+| Mean NF, notch off (dB) | | 2.68 | 2.55 | 3.26 | 2.26 |
+| Lowest centre at midscale (GHz) | at most 5.15 | 4.820 | 4.621 | 4.626 | 5.032 |
+| Highest centre at midscale (GHz) | at least 5.85 | 6.291 | 6.116 | 6.124 | 6.475 |
+| Largest adjacent centre step (MHz) | at most 80 | 69.7 | 72.4 | 72.5 | 67.2 |
+| Working codes at cap codes 0, 16, 31 | 8 to 55 (plan) | 32, 34, 33 | 46, 50, 51 | 47, 52, 53 | 25, 24, 23 |
+| Depth after trim, least of the three codes (dB) | at least 25 | 37.9 | 30.5 | 30.5 | 28.1 |
+| Supply power from vdd at the working code (mW) | at most 20 at tt | 10.1 | 6.8 | 7.7 | 13.3 |
+| Ringing at code + 8, longest settling (ns) | at most 50 | 0.96 | 1.10 | 1.00 | 1.01 |
+| Blocker rejection in the tones transient (dB) | at least 25 | 28.0 | 25.7 | 28.3 | **22.6** |
+| Desense level improvement (dB) | stretch, at least 8 at tt | 2.1 | | | |
+| Tail after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Smallest DAC step (LSB) | at least 0.1 | 0.91 | 0.91 | 0.89 | 0.91 |
+| DAC span, code 63 over code 0 | 2.7 to 3.3 | 2.80 | 2.80 | 2.79 | 2.80 |
+
+Over eight fixed-seed mismatch samples at tt, the same run gave a largest centre step of 69.5 to
+70.3 MHz, a least depth after trim of 35.5 dB (working codes 31 to 36) and a smallest DAC step of
+0.84 LSB. The blocker rejection at ff_cold misses the specification's 25 dB, and the desense
+stretch figure misses its 8 dB. Both stand in signoff/pending with the other open items.
+
+## Set-up and use
+
+On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, two
+commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make run` | installs the Python packages, trims the chain with the tester procedure at typical and measures the blocker rejection (`signoff sim` of the trim and tones benches) |
+| `make check` | installs the Python packages, runs the Python tests, then `signoff run signoff/gienotch.toml` whole, and prints signoff/pending |
+
+`make desense` runs the desense bench at typical, and `make sweep` (with `CORNER=ss_hot`, for
+example) runs the tester procedure over all 32 cap codes on transistors and lists the misses.
+`.ci/run` installs what it needs and runs `make check`.
+
+## Sign-off
+
+The project is judged by `signoff`, the sign-off command installed on the machine, with the
+configuration signoff/gienotch.toml, which includes the locked rows of signoff/gienotch.limits.toml.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+list signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file: coil, lna, notch_tank, notch_dac, notch, buffer, mixer_iq and the top gienotch |
+| benches/ | ngspice decks; chain.sp holds the chain with its loads, supplies, bias sources and code pins |
+| gienotch/ | the tester procedure, the transistor reader, the measurements and the command benches |
+| tests/ | Python tests; tests/cases/ holds the test circuits and data the project wrote |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
+
+Tools used: ngspice 45 (with its shared library for the transistor reader), the IHP SG13G2 kit,
+`signoff`, Python 3 with numpy and pytest.
