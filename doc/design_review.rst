@@ -85,3 +85,63 @@ named in the results table of the README.
        again at the end and fails if the reading does not repeat.
      - ``centre`` and ``dac`` benches (repeat block), the transistor reader's repeat check in
        ``trim``.
+
+Review of the first cut
+-----------------------
+
+The first cut changed the plan in four places: the DAC reference became the sum of a PTAT-over-rppd
+beta multiplier and a VGS-over-rppd loop, Z_x came out near 15 ohm instead of 33 ohm, an rppd bleed
+of about 270 ohm from vdd to x carries 2.5 mA past M2, and the pair and its tail grew (36 um devices,
+about 1.1 mA). These changes were reviewed in the same way, by hand and with a few single-corner
+runs, without any part in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trim at ff, 85 C, 1.32 V, a point inside the specification's ranges that no locked corner
+       reaches. Cap code 0 has no working code (the minimum of on/off lies on the sweep edge) and
+       cap code 16 trims to code 22 with 22.2 dB. The working code falls by about 15 codes from
+       1.08 to 1.32 V, a third of it through the drain-voltage dependence of the DAC's PMOS mirrors
+       (midscale +7 %) and the rest because x follows vdd while vb_pair is fixed.
+     - serious
+     - Not fixed yet, listed. Candidates: bias M2's gate from a fixed level so that x stops
+       following vdd, cascode the reference mirrors, raise Z_x.
+     - Rows ``depth_fast_hot`` and ``trim_codes_fast_hot`` of the project's configuration (trim
+       at ff, 85 C, 1.08 and 1.32 V).
+   * - R2
+     - Tones at ff_cold give 22.6 dB against 25 dB. Worked back through Z_x, the compression of
+       the pair at the -30 dBm blocker adds 0.4 to 0.6 ohm of residual at every corner, about
+       70 mV across the bank against an overdrive near 0.2 V. At ff_cold it adds to the 0.5 ohm
+       left by an over-cancelled midscale and is divided by 13.7 ohm instead of 33 ohm. ss_cold
+       keeps only 0.65 dB of margin.
+     - serious
+     - Not fixed yet, listed. Needs a larger Z_x, a midscale closer to the need at ff_cold, or a
+       more linear pair.
+     - ``tones`` bench at every corner (row ``function``).
+   * - R3
+     - The over-cancel edge of the working code scales with Z_x. At 15 ohm it lies near code 20
+       to 23 at ff_cold, where the corners already put the working code at 23 to 25, so about one
+       sigma of mismatch is left there. Two mismatch samples at ff_cold gave 26.3 dB.
+     - serious (yield)
+     - Not fixed yet. The same changes as R1 and R2 widen the window.
+     - Not covered in CI, where the mismatch rows run at tt only. Listed.
+   * - R4
+     - The dac bench needs gmin stepping at each of its 65 operating points and takes 90 to 255 s
+       a run, against 15 s planned.
+     - minor
+     - None yet. The whole run stays near the planned CPU time.
+     - The wall time of a CI run, recorded in the README.
+
+Checked and found sound in the same review: the crossings ff at 85 C and 1.08 V (working codes 36
+to 38, depth 34 to 43.5 dB) and ss at -20 C and 1.32 V (codes 33 to 35, 40 to 48 dB); code + 8 at
+ss_hot stays below the oscillation threshold (G over G_need 1.09 against about 1.4); both reference
+loops start from their zero state while vb_dac is present; the AC-coupled pair cannot latch and
+stays saturated at ss_cold; the bleed and the lower Z_x keep NF, S21 and S11 in their limits at
+ss_hot; trap integration at 2 ps shifts the notch by about 2 MHz.

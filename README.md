@@ -63,8 +63,11 @@ Nothing is drawn or extracted yet, and no figure comes from a model.
 
 Over eight fixed-seed mismatch samples at tt, the same run gave a largest centre step of 69.5 to
 70.3 MHz, a least depth after trim of 35.5 dB (working codes 31 to 36) and a smallest DAC step of
-0.84 LSB. The blocker rejection at ff_cold misses the specification's 25 dB, and the desense
-stretch figure misses its 8 dB. Both stand in signoff/pending with the other open items.
+0.84 LSB. The project's configuration adds two rows at a crossing that no locked corner reaches,
+the fast process at 85 C. A run of `signoff sim signoff/gienotch.toml trim --samples 0` on the same
+circuits trimmed all three cap codes at 1.08 V (working codes 36 to 38, least depth 34.1 dB), but at
+1.32 V cap code 0 lost its centre and cap code 16 trimmed to 22.2 dB. The blocker rejection at ff_cold misses the specification's 25 dB, and the desense
+stretch figure misses its 8 dB. These stand in signoff/pending with the other open items.
 
 ## Set-up and use
 

@@ -122,3 +122,28 @@ Widening the unit sinks without matching the width of the diode's fingers moved 
 At ss_cold the tail sits at 0.17 V while the sink diode is at 0.33 V, so the sinks give about 13 %
 less than at ff, relative to the diode. Wider or longer sinks, a series rppd in the diode and a
 higher vb_pair moved every corner by about the same amount, so none was kept.
+
+## Blocker rejection at ff_cold, three attempts
+
+The tones bench gives 22.6 dB at ff_cold against the specification's 25 dB, where the .ac depth
+at cap code 16 is 28.4 dB. Three changes to the pair were tried on the tones and trim benches and
+none was kept, because each broke another corner.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Pair doubled to 72 um, coupling cmim 4 um, then 9 um, DAC unit current doubled | no centre at midscale at tt and ff_cold with 4 um, and with 9 um the code 16 centre fell by 300 MHz and tt trimmed only two codes (23.1 dB) |
+| 2 | Coupling cmim 10 to 6 um, DAC unit current tripled, vb_pair 0.92 V, base cell 10.3 um | rejection 38.0 dB at ff_cold and 31.4 dB at tt, ff_cold trimmed codes 30, 28, 26 with 36 to 38 dB, but ss_hot found no working code up to 63 |
+| 3 | Attempt 2 with vb_pair 0.86 V | ss_cold trimmed with 34.5 dB or more, ss_hot still found no working code |
+
+The gate-coupling divider is partly cancelled by Cgd, because each gate also sees its own drain,
+which swings the other way. Its ratio falls only with a smaller coupling cmim, and a smaller cmim
+with more tail current raises the pair's overdrive and lowers its gate swing, which is what gave
+38 dB. At ss_hot the pair device on node a then leaves saturation, since its drain sits at the
+cascode source level of 0.37 to 0.39 V (VDS 0.21 V against a VDSAT of 0.24 to 0.27 V), and its gds
+of 2.2 mS loads the tank beyond what any DAC code cancels. A higher DC level on node a is needed
+before the more linear pair can be kept.
+
+## DAC unit width by fingers
+
+At the sink bias of 0.27 V a 32 um single-finger sink gave 2.66 times the current of a 16 um one,
+not twice. Unit sinks are scaled by fingers of the diode's own width.
