@@ -69,6 +69,20 @@ circuits trimmed all three cap codes at 1.08 V (working codes 36 to 38, least de
 1.32 V cap code 0 lost its centre and cap code 16 trimmed to 22.2 dB. The blocker rejection at ff_cold misses the specification's 25 dB, and the desense
 stretch figure misses its 8 dB. These stand in signoff/pending with the other open items.
 
+The tester procedure over all 32 cap codes (`make sweep` with each corner, on the same circuits)
+found a working code for every cap code at every corner, with no miss:
+
+| Corner | Cap codes trimmed | Working codes | Depth after trim (dB) |
+|---|---|---|---|
+| tt | 32 | 32 to 34 | 35.0 to 57.0 |
+| ss_cold | 32 | 46 to 51 | 30.5 to 40.4 |
+| ss_hot | 32 | 47 to 53 | 30.5 to 44.9 |
+| ff_cold | 32 | 23 to 25 | 28.1 to 30.0 |
+
+A whole CI run (`.ci/run` on a clean clone of commit c448eb1, with an empty HOME) took 559 s of wall
+time on 8 cores, of which the sign-off's benches took 554 s. Its verdict was SIGNOFF OPEN, with the
+open rows of signoff/pending, and the figures it printed agree with the table above.
+
 ## Set-up and use
 
 On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, two
