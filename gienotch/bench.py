@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import measure, procedure, spice
 from .measure import MeasureError
-from .procedure import MIDSCALE, TraceError
+from .procedure import TraceError
 from .spice import SimulationError
 
 TRIM_CODES = (0, 16, 31)
@@ -188,9 +188,7 @@ def nearest_code(reader, target):
 
     def centre(code):
         if code not in centres:
-            on = reader.sweep(code, MIDSCALE, True, procedure.SWEEP)
-            off = reader.sweep(code, MIDSCALE, False, procedure.SWEEP)
-            centres[code], reason = procedure.find_centre(procedure.SWEEP, on, off)
+            centres[code], reason = procedure.midscale_centre(reader, code)
             if centres[code] is None:
                 raise TraceError(f"cap code {code} has no centre: {reason}")
         return centres[code]

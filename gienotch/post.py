@@ -40,14 +40,11 @@ def ac(folder):
 
 def noise(folder):
     figures = {}
-    for state, prefix in (("on", "nf"), ("off", "nf_off")):
+    for state, prefix in (("on", ""), ("off", "_off")):
         block = _one_block(folder / f"noise_{state}.txt")
-        figures[f"{prefix}_avg_db"] = measure.mean_noise_figure_db(block.scale, block["inoise_spectrum"], *BAND)
-
-    shares = measure.noise_shares(measure.read_values_file(folder / "noise_on_parts.txt"))
-    figures.update({f"noise_{group}_pct": share for group, share in shares.items()})
-    shares = measure.noise_shares(measure.read_values_file(folder / "noise_off_parts.txt"))
-    figures.update({f"noise_off_{group}_pct": share for group, share in shares.items()})
+        figures[f"nf{prefix}_avg_db"] = measure.mean_noise_figure_db(block.scale, block["inoise_spectrum"], *BAND)
+        shares = measure.noise_shares(measure.read_values_file(folder / f"noise_{state}_parts.txt"))
+        figures.update({f"noise{prefix}_{group}_pct": share for group, share in shares.items()})
     return figures
 
 

@@ -108,11 +108,15 @@ def find_working_code(readings):
     return code, None
 
 
-def trim(reader: Reader, cap_code, frequencies=SWEEP):
-    # centre at midscale
+def midscale_centre(reader: Reader, cap_code, frequencies=SWEEP):
+    """Centre of one cap code at DAC midscale: (centre, None) or (None, reason)."""
     on = reader.sweep(cap_code, MIDSCALE, True, frequencies)
     off = reader.sweep(cap_code, MIDSCALE, False, frequencies)
-    centre, reason = find_centre(frequencies, on, off)
+    return find_centre(frequencies, on, off)
+
+
+def trim(reader: Reader, cap_code, frequencies=SWEEP):
+    centre, reason = midscale_centre(reader, cap_code, frequencies)
     if centre is None:
         return Trim(cap_code, reason=reason)
 
