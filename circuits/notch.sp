@@ -3,7 +3,8 @@
 xl1 x a coil l=2.0n
 xtank a b tail vdd vss en c0 c1 c2 c3 c4 vb_pair notch_tank
 xl2 b vdd coil l=2.0n
-xdac tail vdd vss en d0 d1 d2 d3 d4 d5 vb_dac notch_dac
+xdac tail vdd vss en d0 d1 d2 d3 d4 d5 iref notch_dac
+xref iref vdd vss en vb_dac notch_ref
 
 * own decoupling for the l2 return, kept apart from the load coil's
 xcdec1 vdd vss cap_cmim w=30u l=30u
@@ -13,4 +14,5 @@ xcdec2 vdd vss cap_cmim w=30u l=30u
 cwire_a a vss 10f
 cwire_b b vss 10f
 cwire_tail tail vss 20f
+cwire_iref iref vss 10f
 .ends notch

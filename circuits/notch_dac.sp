@@ -1,55 +1,14 @@
-* notch tail dac: 6-bit binary current steering from a ptat plus vgs-over-r reference
-.subckt notch_dac tail vdd vss en d0 d1 d2 d3 d4 d5 vb_dac
+* notch tail dac: 6-bit binary current steering, common-centroid sinks mirrored from iref
+.subckt notch_dac tail vdd vss en d0 d1 d2 d3 d4 d5 iref
 
 * enable
 xenip enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenin enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* constant-gm reference, ptat over rppd
-* long and wide so both devices stay in weak inversion
-* l=4u cuts the rise of the ptat voltage from ss to ff from 21% to 14% (dibl)
-xref1 ref ref vss vss sg13_lv_nmos w=120u l=4u ng=12
-xref2 mir ref deg vss sg13_lv_nmos w=480u l=4u ng=48
-xrdeg deg vss vss rppd w=0.5u l=32u
-* long pmos mirror at a higher overdrive, so that its mismatch does not set the reference
-xmir1 mir mir vdd vdd sg13_lv_pmos w=2u l=2u
-xmir2 ref mir vdd vdd sg13_lv_pmos w=2u l=2u
-
-* start-up from vb_dac
-* kick follows vb_dac while the reference is dead and is pulled low once ref carries current
-xkickup kick vss vb_dac vb_dac sg13_lv_pmos w=0.5u l=4u
-xkickdn kick ref vss vss sg13_lv_nmos w=120u l=4u ng=12
-xstart mir kick st vss sg13_lv_nmos w=1u l=0.5u
-xsten st en vss vss sg13_lv_nmos w=1u l=0.13u
-
-* vgs over rppd reference, about 10 ua
-* its vgs rises at ss and falls at ff, which cancels most of rppd's corner spread
-xvgs1 h g vss vss sg13_lv_nmos w=2u l=1u
-xrc g vss vss rppd w=0.5u l=80u
-* wide, so h stays low enough for xpc2 at 1.08 v and -20 c
-xvgs2 p h g vss sg13_lv_nmos w=40u l=0.5u ng=8
-* wide for a low vdsat, since xpc2 gets only about 0.2 v at ss_cold
-xpc1 p p vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xpc2 h p vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-
-* own start-up, because this loop can rest dead while the ptat loop runs
-xkick2up kick2 vss vb_dac vb_dac sg13_lv_pmos w=0.5u l=4u
-xkick2dn kick2 g vss vss sg13_lv_nmos w=8u l=1u
-xstart2 p kick2 st2 vss sg13_lv_nmos w=1u l=0.5u
-xsten2 st2 en vss vss sg13_lv_nmos w=1u l=0.13u
-
-* en low holds both references off
-xoffp mir en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xoffn ref enb vss vss sg13_lv_nmos w=1u l=0.13u
-xoffp2 p en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xoffn2 h enb vss vss sg13_lv_nmos w=1u l=0.13u
-xoffb bias enb vss vss sg13_lv_nmos w=1u l=0.13u
-
-* sum into a sink diode of four units, about two thirds ptat and one third vgs over r at tt
-* the ptat part alone spreads 1.6 to 1 from ff_cold to ss_cold; the mix holds midscale near the pair's need
-xmir3 bias mir vdd vdd sg13_lv_pmos w=32u l=2u ng=5
-xmirc3 bias p vdd vdd sg13_lv_pmos w=39u l=2u ng=5
-xdiode bias bias vss vss sg13_lv_nmos w=64u l=1u ng=4
+* sink diode of four units, fed by the reference
+xdiode iref iref vss vss sg13_lv_nmos w=64u l=1u ng=4
+* en low holds the sinks off
+xoffb iref enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * bit drivers
 xinv0p d0b d0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -80,268 +39,268 @@ xbuf5n d5t d5b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * fixed half, 32 units
 * long sinks for matching, wide for a low vdsat, because the tail leaves them only 0.14 to 0.26 v
 xfix00 tail vdd fm00 vss sg13_lv_nmos w=2u l=0.13u
-xfsk00 fm00 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk00 fm00 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix01 tail vdd fm01 vss sg13_lv_nmos w=2u l=0.13u
-xfsk01 fm01 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk01 fm01 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix02 tail vdd fm02 vss sg13_lv_nmos w=2u l=0.13u
-xfsk02 fm02 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk02 fm02 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix03 tail vdd fm03 vss sg13_lv_nmos w=2u l=0.13u
-xfsk03 fm03 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk03 fm03 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix04 tail vdd fm04 vss sg13_lv_nmos w=2u l=0.13u
-xfsk04 fm04 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk04 fm04 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix05 tail vdd fm05 vss sg13_lv_nmos w=2u l=0.13u
-xfsk05 fm05 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk05 fm05 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix06 tail vdd fm06 vss sg13_lv_nmos w=2u l=0.13u
-xfsk06 fm06 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk06 fm06 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix07 tail vdd fm07 vss sg13_lv_nmos w=2u l=0.13u
-xfsk07 fm07 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk07 fm07 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix08 tail vdd fm08 vss sg13_lv_nmos w=2u l=0.13u
-xfsk08 fm08 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk08 fm08 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix09 tail vdd fm09 vss sg13_lv_nmos w=2u l=0.13u
-xfsk09 fm09 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk09 fm09 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix10 tail vdd fm10 vss sg13_lv_nmos w=2u l=0.13u
-xfsk10 fm10 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk10 fm10 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix11 tail vdd fm11 vss sg13_lv_nmos w=2u l=0.13u
-xfsk11 fm11 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk11 fm11 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix12 tail vdd fm12 vss sg13_lv_nmos w=2u l=0.13u
-xfsk12 fm12 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk12 fm12 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix13 tail vdd fm13 vss sg13_lv_nmos w=2u l=0.13u
-xfsk13 fm13 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk13 fm13 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix14 tail vdd fm14 vss sg13_lv_nmos w=2u l=0.13u
-xfsk14 fm14 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk14 fm14 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix15 tail vdd fm15 vss sg13_lv_nmos w=2u l=0.13u
-xfsk15 fm15 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk15 fm15 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix16 tail vdd fm16 vss sg13_lv_nmos w=2u l=0.13u
-xfsk16 fm16 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk16 fm16 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix17 tail vdd fm17 vss sg13_lv_nmos w=2u l=0.13u
-xfsk17 fm17 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk17 fm17 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix18 tail vdd fm18 vss sg13_lv_nmos w=2u l=0.13u
-xfsk18 fm18 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk18 fm18 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix19 tail vdd fm19 vss sg13_lv_nmos w=2u l=0.13u
-xfsk19 fm19 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk19 fm19 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix20 tail vdd fm20 vss sg13_lv_nmos w=2u l=0.13u
-xfsk20 fm20 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk20 fm20 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix21 tail vdd fm21 vss sg13_lv_nmos w=2u l=0.13u
-xfsk21 fm21 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk21 fm21 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix22 tail vdd fm22 vss sg13_lv_nmos w=2u l=0.13u
-xfsk22 fm22 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk22 fm22 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix23 tail vdd fm23 vss sg13_lv_nmos w=2u l=0.13u
-xfsk23 fm23 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk23 fm23 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix24 tail vdd fm24 vss sg13_lv_nmos w=2u l=0.13u
-xfsk24 fm24 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk24 fm24 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix25 tail vdd fm25 vss sg13_lv_nmos w=2u l=0.13u
-xfsk25 fm25 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk25 fm25 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix26 tail vdd fm26 vss sg13_lv_nmos w=2u l=0.13u
-xfsk26 fm26 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk26 fm26 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix27 tail vdd fm27 vss sg13_lv_nmos w=2u l=0.13u
-xfsk27 fm27 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk27 fm27 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix28 tail vdd fm28 vss sg13_lv_nmos w=2u l=0.13u
-xfsk28 fm28 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk28 fm28 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix29 tail vdd fm29 vss sg13_lv_nmos w=2u l=0.13u
-xfsk29 fm29 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk29 fm29 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix30 tail vdd fm30 vss sg13_lv_nmos w=2u l=0.13u
-xfsk30 fm30 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk30 fm30 iref vss vss sg13_lv_nmos w=16u l=1u
 xfix31 tail vdd fm31 vss sg13_lv_nmos w=2u l=0.13u
-xfsk31 fm31 bias vss vss sg13_lv_nmos w=16u l=1u
+xfsk31 fm31 iref vss vss sg13_lv_nmos w=16u l=1u
 
 * bit 0, 1 unit steered to tail or to the vdd dump
 xon0_0 tail d0t m0_0 vss sg13_lv_nmos w=2u l=0.13u
 xdump0_0 vdd d0b m0_0 vss sg13_lv_nmos w=2u l=0.13u
-xsk0_0 m0_0 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk0_0 m0_0 iref vss vss sg13_lv_nmos w=16u l=1u
 
 * bit 1, 2 units steered to tail or to the vdd dump
 xon1_0 tail d1t m1_0 vss sg13_lv_nmos w=2u l=0.13u
 xdump1_0 vdd d1b m1_0 vss sg13_lv_nmos w=2u l=0.13u
-xsk1_0 m1_0 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk1_0 m1_0 iref vss vss sg13_lv_nmos w=16u l=1u
 xon1_1 tail d1t m1_1 vss sg13_lv_nmos w=2u l=0.13u
 xdump1_1 vdd d1b m1_1 vss sg13_lv_nmos w=2u l=0.13u
-xsk1_1 m1_1 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk1_1 m1_1 iref vss vss sg13_lv_nmos w=16u l=1u
 
 * bit 2, 4 units steered to tail or to the vdd dump
 xon2_0 tail d2t m2_0 vss sg13_lv_nmos w=2u l=0.13u
 xdump2_0 vdd d2b m2_0 vss sg13_lv_nmos w=2u l=0.13u
-xsk2_0 m2_0 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk2_0 m2_0 iref vss vss sg13_lv_nmos w=16u l=1u
 xon2_1 tail d2t m2_1 vss sg13_lv_nmos w=2u l=0.13u
 xdump2_1 vdd d2b m2_1 vss sg13_lv_nmos w=2u l=0.13u
-xsk2_1 m2_1 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk2_1 m2_1 iref vss vss sg13_lv_nmos w=16u l=1u
 xon2_2 tail d2t m2_2 vss sg13_lv_nmos w=2u l=0.13u
 xdump2_2 vdd d2b m2_2 vss sg13_lv_nmos w=2u l=0.13u
-xsk2_2 m2_2 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk2_2 m2_2 iref vss vss sg13_lv_nmos w=16u l=1u
 xon2_3 tail d2t m2_3 vss sg13_lv_nmos w=2u l=0.13u
 xdump2_3 vdd d2b m2_3 vss sg13_lv_nmos w=2u l=0.13u
-xsk2_3 m2_3 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk2_3 m2_3 iref vss vss sg13_lv_nmos w=16u l=1u
 
 * bit 3, 8 units steered to tail or to the vdd dump
 xon3_0 tail d3t m3_0 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_0 vdd d3b m3_0 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_0 m3_0 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_0 m3_0 iref vss vss sg13_lv_nmos w=16u l=1u
 xon3_1 tail d3t m3_1 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_1 vdd d3b m3_1 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_1 m3_1 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_1 m3_1 iref vss vss sg13_lv_nmos w=16u l=1u
 xon3_2 tail d3t m3_2 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_2 vdd d3b m3_2 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_2 m3_2 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_2 m3_2 iref vss vss sg13_lv_nmos w=16u l=1u
 xon3_3 tail d3t m3_3 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_3 vdd d3b m3_3 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_3 m3_3 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_3 m3_3 iref vss vss sg13_lv_nmos w=16u l=1u
 xon3_4 tail d3t m3_4 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_4 vdd d3b m3_4 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_4 m3_4 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_4 m3_4 iref vss vss sg13_lv_nmos w=16u l=1u
 xon3_5 tail d3t m3_5 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_5 vdd d3b m3_5 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_5 m3_5 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_5 m3_5 iref vss vss sg13_lv_nmos w=16u l=1u
 xon3_6 tail d3t m3_6 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_6 vdd d3b m3_6 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_6 m3_6 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_6 m3_6 iref vss vss sg13_lv_nmos w=16u l=1u
 xon3_7 tail d3t m3_7 vss sg13_lv_nmos w=2u l=0.13u
 xdump3_7 vdd d3b m3_7 vss sg13_lv_nmos w=2u l=0.13u
-xsk3_7 m3_7 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk3_7 m3_7 iref vss vss sg13_lv_nmos w=16u l=1u
 
 * bit 4, 16 units steered to tail or to the vdd dump
 xon4_00 tail d4t m4_00 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_00 vdd d4b m4_00 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_00 m4_00 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_00 m4_00 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_01 tail d4t m4_01 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_01 vdd d4b m4_01 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_01 m4_01 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_01 m4_01 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_02 tail d4t m4_02 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_02 vdd d4b m4_02 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_02 m4_02 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_02 m4_02 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_03 tail d4t m4_03 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_03 vdd d4b m4_03 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_03 m4_03 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_03 m4_03 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_04 tail d4t m4_04 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_04 vdd d4b m4_04 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_04 m4_04 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_04 m4_04 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_05 tail d4t m4_05 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_05 vdd d4b m4_05 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_05 m4_05 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_05 m4_05 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_06 tail d4t m4_06 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_06 vdd d4b m4_06 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_06 m4_06 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_06 m4_06 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_07 tail d4t m4_07 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_07 vdd d4b m4_07 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_07 m4_07 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_07 m4_07 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_08 tail d4t m4_08 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_08 vdd d4b m4_08 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_08 m4_08 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_08 m4_08 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_09 tail d4t m4_09 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_09 vdd d4b m4_09 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_09 m4_09 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_09 m4_09 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_10 tail d4t m4_10 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_10 vdd d4b m4_10 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_10 m4_10 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_10 m4_10 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_11 tail d4t m4_11 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_11 vdd d4b m4_11 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_11 m4_11 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_11 m4_11 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_12 tail d4t m4_12 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_12 vdd d4b m4_12 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_12 m4_12 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_12 m4_12 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_13 tail d4t m4_13 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_13 vdd d4b m4_13 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_13 m4_13 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_13 m4_13 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_14 tail d4t m4_14 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_14 vdd d4b m4_14 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_14 m4_14 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_14 m4_14 iref vss vss sg13_lv_nmos w=16u l=1u
 xon4_15 tail d4t m4_15 vss sg13_lv_nmos w=2u l=0.13u
 xdump4_15 vdd d4b m4_15 vss sg13_lv_nmos w=2u l=0.13u
-xsk4_15 m4_15 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk4_15 m4_15 iref vss vss sg13_lv_nmos w=16u l=1u
 
 * bit 5, 32 units steered to tail or to the vdd dump
 xon5_00 tail d5t m5_00 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_00 vdd d5b m5_00 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_00 m5_00 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_00 m5_00 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_01 tail d5t m5_01 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_01 vdd d5b m5_01 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_01 m5_01 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_01 m5_01 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_02 tail d5t m5_02 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_02 vdd d5b m5_02 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_02 m5_02 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_02 m5_02 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_03 tail d5t m5_03 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_03 vdd d5b m5_03 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_03 m5_03 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_03 m5_03 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_04 tail d5t m5_04 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_04 vdd d5b m5_04 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_04 m5_04 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_04 m5_04 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_05 tail d5t m5_05 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_05 vdd d5b m5_05 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_05 m5_05 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_05 m5_05 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_06 tail d5t m5_06 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_06 vdd d5b m5_06 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_06 m5_06 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_06 m5_06 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_07 tail d5t m5_07 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_07 vdd d5b m5_07 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_07 m5_07 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_07 m5_07 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_08 tail d5t m5_08 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_08 vdd d5b m5_08 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_08 m5_08 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_08 m5_08 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_09 tail d5t m5_09 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_09 vdd d5b m5_09 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_09 m5_09 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_09 m5_09 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_10 tail d5t m5_10 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_10 vdd d5b m5_10 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_10 m5_10 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_10 m5_10 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_11 tail d5t m5_11 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_11 vdd d5b m5_11 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_11 m5_11 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_11 m5_11 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_12 tail d5t m5_12 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_12 vdd d5b m5_12 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_12 m5_12 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_12 m5_12 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_13 tail d5t m5_13 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_13 vdd d5b m5_13 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_13 m5_13 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_13 m5_13 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_14 tail d5t m5_14 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_14 vdd d5b m5_14 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_14 m5_14 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_14 m5_14 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_15 tail d5t m5_15 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_15 vdd d5b m5_15 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_15 m5_15 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_15 m5_15 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_16 tail d5t m5_16 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_16 vdd d5b m5_16 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_16 m5_16 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_16 m5_16 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_17 tail d5t m5_17 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_17 vdd d5b m5_17 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_17 m5_17 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_17 m5_17 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_18 tail d5t m5_18 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_18 vdd d5b m5_18 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_18 m5_18 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_18 m5_18 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_19 tail d5t m5_19 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_19 vdd d5b m5_19 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_19 m5_19 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_19 m5_19 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_20 tail d5t m5_20 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_20 vdd d5b m5_20 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_20 m5_20 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_20 m5_20 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_21 tail d5t m5_21 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_21 vdd d5b m5_21 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_21 m5_21 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_21 m5_21 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_22 tail d5t m5_22 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_22 vdd d5b m5_22 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_22 m5_22 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_22 m5_22 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_23 tail d5t m5_23 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_23 vdd d5b m5_23 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_23 m5_23 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_23 m5_23 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_24 tail d5t m5_24 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_24 vdd d5b m5_24 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_24 m5_24 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_24 m5_24 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_25 tail d5t m5_25 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_25 vdd d5b m5_25 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_25 m5_25 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_25 m5_25 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_26 tail d5t m5_26 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_26 vdd d5b m5_26 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_26 m5_26 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_26 m5_26 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_27 tail d5t m5_27 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_27 vdd d5b m5_27 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_27 m5_27 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_27 m5_27 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_28 tail d5t m5_28 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_28 vdd d5b m5_28 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_28 m5_28 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_28 m5_28 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_29 tail d5t m5_29 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_29 vdd d5b m5_29 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_29 m5_29 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_29 m5_29 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_30 tail d5t m5_30 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_30 vdd d5b m5_30 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_30 m5_30 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_30 m5_30 iref vss vss sg13_lv_nmos w=16u l=1u
 xon5_31 tail d5t m5_31 vss sg13_lv_nmos w=2u l=0.13u
 xdump5_31 vdd d5b m5_31 vss sg13_lv_nmos w=2u l=0.13u
-xsk5_31 m5_31 bias vss vss sg13_lv_nmos w=16u l=1u
+xsk5_31 m5_31 iref vss vss sg13_lv_nmos w=16u l=1u
 .ends notch_dac
