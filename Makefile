@@ -1,20 +1,33 @@
 PYTHON ?= python3
 CONFIG := signoff/gienotch.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := notch_tank notch_dac
 
-.PHONY: setup run check test signoff desense sweep
+.PHONY: setup run check test layout signoff desense sweep
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# trim the chain and reject the blocker, typical corner
+# trim one die at typical and reject the blocker, then list each trimmed cap code
+# --at holds the crossing rows of trim at typical too, so each bench runs once
+RUN := build/run
 run: setup
-	signoff sim $(CONFIG) trim --corner tt
-	signoff sim $(CONFIG) tones --corner tt
+	signoff sim $(CONFIG) trim tones --corner tt --samples 0 --at temp=27 --at vdd=1.2 --out $(RUN); \
+	status=$$?; \
+	grep -h '^|' $(RUN)/spec/trim/*/command.log $(RUN)/spec/tones/*/command.log || status=1; \
+	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# drawn core, from the klayout.db scripts on the kit's pcells
+layout: $(DRAWN:%=build/%.gds)
+
+build/%.gds: layout/%.py
+	@mkdir -p build
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # the whole check as CI runs it
