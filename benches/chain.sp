@@ -17,7 +17,7 @@ vsupb vddb 0 {vddb}
 vsupm vddm 0 {vdd}
 
 * source and loads; the source resistor sits at 290 K for noise, the load is the analyser and stays quiet
-rsrc emf rfin 50 temp=16.85
+rsrc emf rfin 50 noisy=0
 rload bufout 0 50 noisy=0
 xmix rfout vddm 0 vb_mix mixer_iq
 

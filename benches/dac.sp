@@ -1,27 +1,27 @@
-* dac: tail current against dac code, loaded by the tank at its bias
+* dac: output current of the chain's own dac against code
 .include chain.sp
 
 vsrc emf 0 dc 0
 
-* a second notch from its parts, with an ammeter in the tail
-* its x copies the chain's own x, so the tank sits at the chain's bias at every corner
-exhold xhold 0 xdut.x 0 1
-xl1 xhold a coil l=2.0n
-xtank a b tank_tail vdd 0 en c0 c1 c2 c3 c4 vb_pair notch_tank
-xl2 b vdd coil l=2.0n
-vtail tank_tail dac_tail 0
-xdac dac_tail vdd 0 en d0 d1 d2 d3 d4 d5 vb_dac notch_dac
-
 .control
+set wr_singlescale
 set wr_vecnames
 set appendwrite
 shell rm -f dac.txt
-save i(vtail)
+
+* direct newton from the zero start never converges on the chain, so each op goes straight to gmin
+* stepping, which saves about a third of the run time and gives the same point
+option noopiter
+
+* output devices of the dac, read from this run's netlist; where there is none, the script puts an error
+* line in the log, which voids the run
+set outputs = ( `python3 $ROOT/gienotch/spice.py cells.spice notch_dac xdut.xnotch.xdac` )
+save $outputs v(d0u) v(d1u) v(d2u) v(d3u) v(d4u) v(d5u)
 
 * codes 0 to 63, then 0 again
-let code = 0
-while code < 65
-  let rest = code - 64*floor(code/64)
+let step = 0
+while step < 65
+  let rest = step - 64*floor(step/64)
   let bit = rest - 2*floor(rest/2)
   alter vd0u dc = bit
   let rest = floor(rest/2)
@@ -41,11 +41,14 @@ while code < 65
   alter vd5u dc = bit
 
   op
-  let itail = i(vtail)
-  wrdata dac.txt itail
-  let code = code + 1
+  let itail = 0
+  foreach output $outputs
+    let itail = itail + $output
+  end
+  let code = v(d0u) + 2*v(d1u) + 4*v(d2u) + 8*v(d3u) + 16*v(d4u) + 32*v(d5u)
+  wrdata dac.txt code itail
+  let step = step + 1
 end
-
 .endc
 
 .end

@@ -75,6 +75,36 @@ def finish(reader):
     reader.close()
 
 
+def ring_code(working_code):
+    """DAC code of the ring run; a working code too high for the offset fails the row."""
+    code = working_code + RING_OFFSET
+    if code > 63:
+        raise TraceError(f"working code {working_code} plus {RING_OFFSET} is above 63, so the ring cannot be run there")
+    return code
+
+
+def settle_figure(settle, stop=RING_STOP):
+    """Settle time to print; a ring that never settles reads as the whole run, which is above the limit."""
+    return stop if settle is None else settle
+
+
+def trim_table(results, rejections=None):
+    """Markdown table of the trimmed cap codes, with the blocker rejection where a bench measured it."""
+    columns = ["Cap code", "Centre (GHz)", "Working code", "Depth (dB)"] + ["Rejection (dB)"] * (rejections is not None)
+    lines = ["| " + " | ".join(columns) + " |", "|---" * len(columns) + "|"]
+    for result in results:
+        cells = [str(result.cap_code), "none", "none", "none"]
+        if result.centre is not None:
+            cells[1] = f"{result.centre / 1e9:.4f}"
+        if result.found:
+            cells[2:] = [str(result.working_code), f"{result.depth_db:.1f}"]
+        if rejections is not None:
+            rejection = rejections.get(result.cap_code)
+            cells.append("none" if rejection is None else f"{rejection:.1f}")
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
 def trim_all(reader, codes=TRIM_CODES):
     results = []
     for code in codes:
@@ -92,7 +122,7 @@ def trim_all(reader, codes=TRIM_CODES):
 
 def supply_power(reader, cap_code, dac_code):
     values = reader.operating_point(cap_code, dac_code, True, ["i(vsup)", "v(vdd)"])
-    return -values["i(vsup)"] * values["v(vdd)"]
+    return measure.supply_power(values["i(vsup)"], values["v(vdd)"])
 
 
 def run_trim():
@@ -115,6 +145,7 @@ def run_trim():
         note(f"no power figure: cap code {POWER_CODE} has no working code")
 
     finish(reader)
+    note("\n".join(trim_table(results)))
 
 
 def run_ring():
@@ -122,28 +153,36 @@ def run_ring():
     reader = open_reader("ring", sources=(f"vsrc emf 0 dc 0 ac 1 {pulse}",))
     results = trim_all(reader)
 
+    # every cap code must be rung at code + 8, so a missing one fails the bench after the others have run
+    misses = []
     for result in results:
         if not result.found:
+            misses.append(f"cap code {result.cap_code} has no working code ({result.reason})")
             continue
-        code = result.working_code + RING_OFFSET
-        if code > 63:
-            note(f"cap code {result.cap_code}: working code {result.working_code} plus {RING_OFFSET} is capped at 63")
-            code = 63
+        try:
+            code = ring_code(result.working_code)
+        except TraceError as error:
+            misses.append(f"cap code {result.cap_code}: {error}")
+            continue
 
+        # the same kick with the notch off holds the LNA's own response, which is taken out
         start = time.process_time()
-        run = reader.transient(
-            result.cap_code, code, True, RING_STEP, RING_STOP, ["v(bufout)"], max_step=RING_STEP, method=METHOD
-        )
+        runs = [
+            reader.transient(result.cap_code, code, enable, RING_STEP, RING_STOP, ["v(bufout)"], max_step=RING_STEP, method=METHOD)
+            for enable in (True, False)
+        ]
         cpu = time.process_time() - start
 
-        settle = measure.settle_time(run["time"], run["v(bufout)"], KICK_DELAY)
+        on, off = runs
+        settle = measure.ring_settle_time(on["time"], on["v(bufout)"], off["time"], off["v(bufout)"], KICK_DELAY)
         if settle is None:
-            note(f"cap code {result.cap_code} at dac code {code}: the ringing never fell below 10% in the run")
-            settle = RING_STOP
-        figure("settle_ns", settle * 1e9)
+            note(f"cap code {result.cap_code} at dac code {code}: the ring never fell below 10% in the run")
+        figure("settle_ns", settle_figure(settle) * 1e9)
         figure(f"ring_cpu_c{result.cap_code}_s", cpu)
 
     finish(reader)
+    if misses:
+        raise TraceError("the ring row cannot be judged: " + "; ".join(misses))
 
 
 def _tone_sources(tone_dbm, blocker_dbm, blocker_hz):
@@ -175,11 +214,13 @@ def run_tones():
     tone_on, blocker_on = _tones(reader, POWER_CODE, result.working_code, True, result.centre)
     tone_off, blocker_off = _tones(reader, POWER_CODE, result.working_code, False, result.centre)
 
-    figure("rejection_db", 20 * math.log10(blocker_off / blocker_on))
-    figure("gain_4g_db", 20 * math.log10(2 * tone_on / measure.dbm_to_peak(TONE_DBM)))
-    figure("gain_4g_off_db", 20 * math.log10(2 * tone_off / measure.dbm_to_peak(TONE_DBM)))
+    rejection = measure.rejection_db(blocker_off, blocker_on)
+    figure("rejection_db", rejection)
+    figure("gain_4g_db", measure.gain_db(tone_on, measure.dbm_to_peak(TONE_DBM)))
+    figure("gain_4g_off_db", measure.gain_db(tone_off, measure.dbm_to_peak(TONE_DBM)))
 
     finish(reader)
+    note("\n".join(trim_table([result], {POWER_CODE: rejection})))
 
 
 def nearest_code(reader, target):

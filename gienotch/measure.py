@@ -195,8 +195,8 @@ def band_mean(frequencies, values, low, high):
 
 
 def noise_factor(inoise):
-    """Noise factor from the input-referred noise density (V/sqrt(Hz)) at the source EMF."""
-    return np.asarray(inoise, dtype=float) ** 2 / (4 * BOLTZMANN * T0 * SOURCE_OHMS)
+    """Noise factor from the input-referred noise density (V/sqrt(Hz)) at the EMF of a noiseless source."""
+    return 1 + np.asarray(inoise, dtype=float) ** 2 / (4 * BOLTZMANN * T0 * SOURCE_OHMS)
 
 
 def mean_noise_figure_db(frequencies, inoise, low=3.1e9, high=4.8e9):
@@ -333,6 +333,15 @@ def settle_time(time, signal, kick, fraction=0.1, quiet=2e-9):
     return crossing - kick
 
 
+def ring_settle_time(time, on, off_time, off, kick, fraction=0.1, quiet=2e-9):
+    """settle_time of the notch's own ring: the en-high run less the en-low run, on the en-high time axis."""
+    time, on = transient(time, on)
+    off_time, off = transient(off_time, off)
+    if off_time[0] > time[0] or off_time[-1] < time[-1]:
+        raise MeasureError("the en-low run does not cover the en-high run")
+    return settle_time(time, on - np.interp(time, off_time, off), kick, fraction, quiet)
+
+
 def tone_amplitudes(time, signal, frequencies, start, stop):
     """Amplitudes at the given frequencies by a least-squares fit of DC, cosine and sine over a window."""
     time, signal = transient(time, signal)
@@ -360,3 +369,23 @@ def tone_amplitudes(time, signal, frequencies, start, stop):
 def dbm_to_peak(dbm, ohms=SOURCE_OHMS):
     """Peak EMF of a source with the given available power behind its own resistance."""
     return math.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+def rejection_db(blocker_off, blocker_on):
+    """Blocker amplitude with the notch off over the same with the notch on, in dB."""
+    if not blocker_off > 0 or not blocker_on > 0:
+        raise MeasureError("a blocker amplitude is not positive")
+    return 20 * math.log10(blocker_off / blocker_on)
+
+
+def gain_db(tone, emf_peak):
+    """Voltage gain from the available source voltage (half the EMF into a match) to the output tone, in dB."""
+    if not tone > 0 or not emf_peak > 0:
+        raise MeasureError("the tone or the EMF is not positive")
+    return 20 * math.log10(2 * tone / emf_peak)
+
+
+def supply_power(current, volts):
+    """Power that a supply source delivers. ngspice counts a source's current from its positive node through it, so a
+    source that delivers power reads a negative current."""
+    return -current * volts

@@ -92,8 +92,14 @@ def centre(folder):
     }
 
 
+DAC_SEQUENCE = list(range(64)) + [0]
+
+
 def dac(folder):
     blocks = measure.read_wrdata(folder / "dac.txt")
+    codes = np.concatenate([np.real(block["code"]) for block in blocks])
+    if codes.shape != (len(DAC_SEQUENCE),) or np.any(codes != DAC_SEQUENCE):
+        raise PostError(f"dac.txt holds {codes.size} readings that are not codes 0 to 63 and then 0")
     currents = np.concatenate([np.real(block["itail"]) for block in blocks])
     figures = measure.dac_figures(currents)
     if figures["repeat_lsb"] > REPEAT_DAC_LSB:

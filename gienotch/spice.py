@@ -1,13 +1,14 @@
 import ctypes
+import ctypes.util
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
 PROJECT = Path(__file__).resolve().parent.parent
 CHAIN = PROJECT / "benches" / "chain.sp"
-LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
 CAP_SOURCES = ["vc0u", "vc1u", "vc2u", "vc3u", "vc4u"]
 DAC_SOURCES = ["vd0u", "vd1u", "vd2u", "vd3u", "vd4u", "vd5u"]
@@ -29,6 +30,26 @@ class SimulationError(RuntimeError):
 
 class RepeatError(SimulationError):
     pass
+
+
+def library_path(name="ngspice"):
+    """The shared library to load: NGSPICE_LIBRARY if set, else what the system's loader finds."""
+    override = os.environ.get("NGSPICE_LIBRARY")
+    if override:
+        return override
+    found = ctypes.util.find_library(name)
+    if not found:
+        raise SimulationError(
+            f"the system's loader finds no lib{name}; install ngspice's shared library or set NGSPICE_LIBRARY to its path"
+        )
+    return found
+
+
+def load_library(path):
+    try:
+        return ctypes.CDLL(path)
+    except OSError as error:
+        raise SimulationError(f"cannot load the ngspice library {path}: {error}") from None
 
 
 def deck_lines(header, netlist, chain=None, sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain"):
@@ -61,6 +82,99 @@ def environment_deck(sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain"):
         if not Path(os.environ[name]).is_file():
             raise SimulationError(f"{name} names {os.environ[name]}, which does not exist")
     return deck_lines(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sources=sources, title=title)
+
+
+KIT_MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
+KIT_CAPACITORS = ("cap_cmim",)
+
+
+def subcircuits(text):
+    """{name: (ports, elements)} of the .subckt blocks of a netlist, each element as (name, nodes, model)."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = re.sub(r"\s(\$|;).*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, stack = {}, []
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(f"a .subckt line with no name: {line}")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            stack.append((words[1], ports, []))
+        elif words[0] == ".ends":
+            if not stack:
+                raise SimulationError(f".ends with no .subckt: {line}")
+            name, ports, elements = stack.pop()
+            found[name] = (ports, elements)
+        elif stack and not words[0].startswith("."):
+            plain = [word for word in re.split(r"\s+", re.sub(r"\s*=\s*", "=", line)) if "=" not in word]
+            if words[0].startswith("x"):
+                if len(plain) < 3:
+                    raise SimulationError(f"an instance with no subcircuit: {line}")
+                stack[-1][2].append((plain[0], plain[1:-1], plain[-1]))
+            else:
+                stack[-1][2].append((plain[0], plain[1:3], None))
+    if stack:
+        raise SimulationError(f"the subcircuit {stack[-1][0]} has no .ends")
+    return found
+
+
+def output_currents(text, cell, path):
+    """ngspice vectors of the NMOS drain currents into a subcircuit's first port, under its instance path.
+
+    Any other element that could carry DC current on that port is refused, because its current would be missed.
+    """
+    cells = subcircuits(text)
+    cell, path = cell.lower(), path.lower()
+    if cell not in cells:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    ports, _ = cells[cell]
+    if not ports:
+        raise SimulationError(f"the subcircuit {cell} has no ports")
+    names = _drains(cells, cell, ports[0], path, (cell,))
+    if not names:
+        raise SimulationError(f"no NMOS drain of {cell} sits on its output {ports[0]}")
+    return names
+
+
+def _drains(cells, cell, net, path, trail):
+    names = []
+    for name, nodes, model in cells[cell][1]:
+        if net not in nodes:
+            continue
+        where = f"{path}.{name}"
+        if model is None:
+            if name.startswith("c"):
+                continue
+            raise SimulationError(f"{where} is on the output {net}, and its current cannot be read")
+        if KIT_MOS.fullmatch(model):
+            if len(nodes) != 4:
+                raise SimulationError(f"{where} has {len(nodes)} nodes, not drain, gate, source and bulk")
+            drain, _, source, _ = nodes
+            if drain == source or net not in (drain, source):
+                continue
+            if drain != net or model.endswith("pmos"):
+                raise SimulationError(f"{where} ({model}) has its {'drain' if drain == net else 'source'} on the output {net}")
+            names.append(f"@n.{where}.n{model}[ids]")
+        elif model in cells:
+            if model in trail:
+                raise SimulationError(f"the subcircuit {model} instantiates itself")
+            ports = cells[model][0]
+            if len(ports) != len(nodes):
+                raise SimulationError(f"{where} has {len(nodes)} nodes against the {len(ports)} ports of {model}")
+            for port, node in zip(ports, nodes):
+                if node == net:
+                    names += _drains(cells, model, port, where, trail + (model,))
+        elif model not in KIT_CAPACITORS:
+            raise SimulationError(f"{where} ({model}) is on the output {net}, and its current cannot be read")
+    return names
 
 
 def init_commands():
@@ -113,7 +227,7 @@ class _Engine:
         self.output = []
         self.exited = None
         self.loaded = False
-        self.lib = ctypes.CDLL(LIBRARY)
+        self.lib = load_library(library_path())
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
@@ -332,3 +446,21 @@ class Reader:
             self.engine.command("destroy all")
             self.engine.command("remcirc")
             self.engine.loaded = False
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: python3 -m gienotch.spice NETLIST CELL INSTANCE", file=sys.stderr)
+        return 2
+    netlist, cell, path = arguments
+    try:
+        names = output_currents(Path(netlist).read_text(), cell, path)
+    except (SimulationError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(names))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -50,3 +50,76 @@ def test_bench_fails_without_netlist(signoff, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff / "none.spice"))
     assert bench.main(["trim"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_ring_code_is_eight_above():
+    assert bench.ring_code(40) == 48
+    assert bench.ring_code(55) == 63
+    with pytest.raises(procedure.TraceError, match="56 plus 8"):
+        bench.ring_code(56)
+
+
+def test_settle_figure_falls_back_to_the_run():
+    assert bench.settle_figure(12e-9) == 12e-9
+    assert bench.settle_figure(None) == bench.RING_STOP
+    assert bench.RING_STOP * 1e9 > 50
+
+
+def test_trim_table():
+    results = [
+        procedure.Trim(0, centre=6.2051e9, working_code=33, depth_db=37.94),
+        procedure.Trim(16, centre=5.5e9, reason="the smallest output lies on the DAC edge at code 63"),
+        procedure.Trim(31, reason="the minimum of on/off lies on the sweep edge at 4.400 GHz"),
+    ]
+    assert bench.trim_table(results) == [
+        "| Cap code | Centre (GHz) | Working code | Depth (dB) |",
+        "|---|---|---|---|",
+        "| 0 | 6.2051 | 33 | 37.9 |",
+        "| 16 | 5.5000 | none | none |",
+        "| 31 | none | none | none |",
+    ]
+    assert bench.trim_table(results[:1], {0: 28.04})[-1] == "| 0 | 6.2051 | 33 | 37.9 | 28.0 |"
+    assert bench.trim_table(results[:1], {})[-1] == "| 0 | 6.2051 | 33 | 37.9 | none |"
+
+
+def test_ring_bench_on_the_test_notch(signoff, capsys):
+    assert bench.main(["ring"]) == 0
+    values = measure.read_values(capsys.readouterr().out)
+    settles = [value for name, value in values if name == "settle_ns"]
+    assert len(settles) == 3
+
+    # 5 ohm at code 48 and the 50 ohm source damp the 2 nH loop with 2 L / R = 73 ps; the ring falls to 10 % of
+    # its peak that many time constants after the peak, which comes within the kick and a quarter period
+    decay = math.log(10) * 2 * 2e-9 / 55 * 1e9
+    assert all(decay < settle < decay + 0.07 for settle in settles)
+
+
+def test_ring_bench_fails_above_code_63(signoff, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "RING_OFFSET", 24)
+    assert bench.main(["ring"]) == 1
+    output = capsys.readouterr()
+    assert "settle_ns" not in output.out
+    assert "working code 40 plus 24 is above 63" in output.err
+
+
+def test_ring_bench_fails_without_a_working_code(signoff, monkeypatch, capsys):
+    monkeypatch.setattr(procedure, "find_working_code", lambda readings: (None, "the smallest output lies on the DAC edge at code 0"))
+    assert bench.main(["ring"]) == 1
+    error = capsys.readouterr().err
+    assert all(f"cap code {code} has no working code" in error for code in bench.TRIM_CODES)
+
+
+def test_tones_bench_on_the_test_notch(signoff, capsys):
+    assert bench.main(["tones"]) == 0
+    output = capsys.readouterr().out
+    values = dict(measure.read_values(output))
+
+    # 1 ohm left at the centre against the 50 ohm source, against the open notch
+    assert values["rejection_db"] == pytest.approx(20 * math.log10(51), abs=0.3)
+
+    # with the notch off nothing loads the source, so the output is the whole EMF; with it on, 4 GHz sees the loop
+    omega = 2 * math.pi * 4e9
+    loop = complex(1, omega * 2e-9 - 1 / (omega * 0.432e-12))
+    assert values["gain_4g_off_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert values["gain_4g_db"] == pytest.approx(20 * math.log10(2 * abs(loop / (loop + 50))), abs=0.05)
+    assert "| 16 | 5.4" in output

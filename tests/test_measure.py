@@ -29,9 +29,9 @@ def test_wrdata_noise_file():
     (block,) = measure.read_wrdata(CASES / "wrdata_noise.txt")
     assert block.names == ["frequency", "inoise_spectrum", "onoise_spectrum"]
 
-    # the source resistor alone, at 27 C
+    # the case's source resistor is noisy at 27 C, so it reads as 50 ohm at 300.15 K added to a noiseless source
     assert measure.mean_noise_figure_db(block.scale, block["inoise_spectrum"], 0.5e9, 1.5e9) == pytest.approx(
-        10 * math.log10(300.15 / 290), abs=1e-4
+        10 * math.log10(1 + 300.15 / 290), abs=1e-4
     )
 
 
@@ -116,10 +116,10 @@ def test_noise_figure_mean_of_factor_not_of_db():
     frequency = np.linspace(3.1e9, 4.8e9, 11)
     unit = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
     factor = np.where(frequency < 3.95e9, 2.0, 8.0)
-    inoise = unit * np.sqrt(factor)
+    inoise = unit * np.sqrt(factor - 1)
     expected = 10 * math.log10(measure.band_mean(frequency, factor, 3.1e9, 4.8e9))
     assert measure.mean_noise_figure_db(frequency, inoise) == pytest.approx(expected)
-    assert measure.mean_noise_figure_db(frequency, unit * np.sqrt(2) * np.ones(11)) == pytest.approx(3.0103, abs=1e-4)
+    assert measure.mean_noise_figure_db(frequency, unit * np.ones(11)) == pytest.approx(3.0103, abs=1e-4)
     with pytest.raises(MeasureError):
         measure.mean_noise_figure_db(frequency, -inoise)
 
@@ -237,6 +237,42 @@ def test_settle_time_bad_input():
         measure.settle_time(time, np.full_like(time, 0.3), 1e-9)
 
 
+def test_ring_settle_time_takes_the_ring_alone():
+    # a feedthrough pulse of 1.0 that decays in 0.1 ns, and a ring of 0.2 with a 30 ns time constant
+    stop, kick = 100e-9, 1e-9
+
+    def feedthrough(time):
+        after = np.clip(time - kick, 0, None) / 0.1e-9
+        return after * np.exp(1 - after)
+
+    time = np.arange(0, stop, 5e-12)
+    after = np.clip(time - kick, 0, None)
+    ring = 0.2 * np.exp(-after / 30e-9) * np.sin(2 * np.pi * 6e9 * after)
+
+    # the whole trace takes its 10 % from the feedthrough's peak, so the ring need only fall to about half
+    on = 0.3 + feedthrough(time) + ring
+    assert measure.settle_time(time, on, kick) < 25e-9
+
+    # the en-low run holds the feedthrough alone, at another level and on a time axis of its own
+    off_time = np.arange(0, stop + 4e-12, 4e-12)
+    settle = measure.ring_settle_time(time, on, off_time, 0.25 + feedthrough(off_time), kick)
+    assert settle == pytest.approx(30e-9 * math.log(10), abs=0.5e-9)
+
+
+def test_ring_settle_time_bad_input():
+    time, signal = ringing(2e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_settle_time(time, signal, time[: time.size // 2], signal[: time.size // 2], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_settle_time(time, signal, time, np.where(time > 5e-9, np.nan, signal), 1e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_settle_time(time, signal, time[:-1], signal, 1e-9)
+
+    # identical runs leave no ring at all
+    with pytest.raises(MeasureError):
+        measure.ring_settle_time(time, signal, time, signal, 1e-9)
+
+
 def test_tone_amplitudes():
     # uneven steps as a transient gives them
     rng = np.random.default_rng(3)
@@ -258,3 +294,27 @@ def test_dbm_to_peak():
     # -30 dBm available from 50 ohm is 1 uW, 7.07 mV rms across a matched load, 20 mV peak EMF
     assert measure.dbm_to_peak(-30) == pytest.approx(0.02)
     assert measure.dbm_to_peak(-40) == pytest.approx(0.02 / math.sqrt(10))
+
+
+def test_rejection_is_off_over_on():
+    assert measure.rejection_db(0.1, 0.001) == pytest.approx(40.0)
+    assert measure.rejection_db(0.001, 0.1) == pytest.approx(-40.0)
+    with pytest.raises(MeasureError):
+        measure.rejection_db(0.1, 0.0)
+    with pytest.raises(MeasureError):
+        measure.rejection_db(float("nan"), 0.1)
+
+
+def test_gain_is_twice_the_tone_over_the_emf():
+    # a matched source puts half its EMF on the input, so an output tone of half the EMF is 0 dB
+    assert measure.gain_db(0.01, 0.02) == pytest.approx(0.0)
+    assert measure.gain_db(0.1, 0.02) == pytest.approx(20.0)
+    assert measure.gain_db(0.02, 0.1) == pytest.approx(20 * math.log10(0.4))
+    with pytest.raises(MeasureError):
+        measure.gain_db(0.0, 0.02)
+
+
+def test_supply_power_sign():
+    # 8 mA out of the positive node reads -8 mA in ngspice
+    assert measure.supply_power(-8e-3, 1.2) == pytest.approx(9.6e-3)
+    assert measure.supply_power(8e-3, 1.2) == pytest.approx(-9.6e-3)

@@ -64,7 +64,7 @@ def noise_files(folder, factor_on, factor_off):
     for state, factor in (("on", factor_on), ("off", factor_off)):
         write_blocks(
             folder / f"noise_{state}.txt",
-            [("frequency", frequency, {"inoise_spectrum": unit * math.sqrt(factor) * np.ones(41), "onoise_spectrum": np.ones(41)})],
+            [("frequency", frequency, {"inoise_spectrum": unit * math.sqrt(factor - 1) * np.ones(41), "onoise_spectrum": np.ones(41)})],
         )
         (folder / f"noise_{state}_parts.txt").write_text(
             "onoise_total = 1.000000e-04\n"
@@ -128,6 +128,22 @@ def test_centre_step_in_both_directions(tmp_path, monkeypatch, capsys):
     assert figures["fc_step_max_mhz"] == pytest.approx((1.4e9 / 31 + 20e6) / 1e6, abs=0.1)
 
 
+@pytest.mark.parametrize(
+    "order",
+    [np.arange(32), np.arange(32)[::-1], np.r_[np.arange(10, 32), np.arange(10)], np.r_[np.arange(0, 32, 2), np.arange(31, 0, -2)]],
+)
+def test_centre_extremes_in_any_order(tmp_path, monkeypatch, capsys, order):
+    centres = np.linspace(4.9e9, 6.1e9, 32)[order]
+    centre_files(tmp_path, centres)
+    status, figures, _ = run(monkeypatch, tmp_path, "centre", capsys)
+    assert status == 0
+    assert figures["fc_low_ghz"] == pytest.approx(4.9, abs=1e-4)
+    assert figures["fc_high_ghz"] == pytest.approx(6.1, abs=1e-4)
+    assert figures["fc_low_margin_mhz"] == pytest.approx(250, abs=0.1)
+    assert figures["fc_high_margin_mhz"] == pytest.approx(250, abs=0.1)
+    assert figures["fc_step_max_mhz"] == pytest.approx(np.max(np.abs(np.diff(centres))) / 1e6, abs=0.1)
+
+
 def test_centre_repeat_moved(tmp_path, monkeypatch, capsys):
     centre_files(tmp_path, CENTRES, repeat=CENTRES[0] + 1e6)
     status, figures, error = run(monkeypatch, tmp_path, "centre", capsys)
@@ -151,7 +167,7 @@ def test_centre_wrong_block_count(tmp_path, monkeypatch, capsys):
 def test_dac(tmp_path, monkeypatch, capsys):
     currents = np.concatenate([(32 + np.arange(64)) * -15e-6, [-32 * 15e-6]])
     currents[40] += 0.5 * 15e-6
-    write_blocks(tmp_path / "dac.txt", [("code", np.arange(65), {"itail": currents})])
+    write_blocks(tmp_path / "dac.txt", [("code", post.DAC_SEQUENCE, {"itail": currents})])
     status, figures, _ = run(monkeypatch, tmp_path, "dac", capsys)
     assert status == 0
     assert figures["step_min_lsb"] == pytest.approx(0.5)
@@ -160,10 +176,28 @@ def test_dac(tmp_path, monkeypatch, capsys):
 
 def test_dac_appended(tmp_path, monkeypatch, capsys):
     currents = np.concatenate([(32 + np.arange(64)) * 15e-6, [32 * 15e-6 + 0.2 * 15e-6]])
-    for code, current in enumerate(currents):
-        write_blocks(tmp_path / "dac.txt", [("time", [0.0], {"itail": [current]})], append=code > 0)
+    for step, (code, current) in enumerate(zip(post.DAC_SEQUENCE, currents)):
+        write_blocks(tmp_path / "dac.txt", [("d0u", [code % 2], {"code": [code], "itail": [current]})], append=step > 0)
     status, figures, error = run(monkeypatch, tmp_path, "dac", capsys)
     assert status == 1 and "0.2" in error
+
+
+@pytest.mark.parametrize("fault", ["missing", "swapped", "short", "no code"])
+def test_dac_garbled_codes(tmp_path, monkeypatch, capsys, fault):
+    codes = np.array(post.DAC_SEQUENCE, dtype=float)
+    currents = (32 + codes) * 15e-6
+    vectors = {"code": codes, "itail": currents}
+    if fault == "missing":
+        vectors = {"code": np.delete(codes, 7), "itail": np.delete(currents, 7)}
+    if fault == "swapped":
+        codes[[5, 6]] = codes[[6, 5]]
+    if fault == "short":
+        vectors = {"code": codes[:64], "itail": currents[:64]}
+    if fault == "no code":
+        del vectors["code"]
+    write_blocks(tmp_path / "dac.txt", [("d0u", codes[: vectors["itail"].size] % 2, vectors)])
+    status, figures, error = run(monkeypatch, tmp_path, "dac", capsys)
+    assert status == 1 and not figures and "code" in error
 
 
 def test_startup(tmp_path, monkeypatch, capsys):

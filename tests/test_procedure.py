@@ -73,10 +73,17 @@ def test_depth_and_delta():
     assert result.delta_estimate == pytest.approx(1 - 64 / 76)
 
 
-@pytest.mark.parametrize("midscale_loss", [-4.0, -8.0, -14.0, -16.0, -16.5, -17.0, -25.0, -45.0, -80.0])
-def test_over_cancelled_gives_right_centre_or_none(midscale_loss):
+# against Z_x of 33 ohm a loop of -13 ohm still dips by more than 3 dB, -14 ohm dips too little to count
+# and -16.5 ohm or less is flat or peaked
+@pytest.mark.parametrize(
+    "midscale_loss, found",
+    [(-4.0, True), (-8.0, True), (-13.0, True), (-14.0, False), (-16.0, False), (-16.5, False), (-17.0, False),
+     (-25.0, False), (-45.0, False), (-80.0, False)],
+)
+def test_over_cancelled_gives_right_centre_or_none(midscale_loss, found):
     centre = SWEEP[260] + 0.3 * STEP
     result = procedure.trim(Notch(centre, midscale_loss=midscale_loss), 1)
+    assert (result.centre is not None) == found
     if result.centre is not None:
         assert result.centre == pytest.approx(centre, abs=0.05 * STEP)
     else:

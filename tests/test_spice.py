@@ -1,10 +1,13 @@
 import math
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gienotch import procedure, spice
+from gienotch import bench, measure, procedure, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -114,3 +117,89 @@ def test_bad_code_raises(reader):
         reader.sweep(32, 0, True, procedure.SWEEP)
     with pytest.raises(ValueError):
         reader.sweep(0, 64, True, procedure.SWEEP)
+
+
+def test_library_from_the_loader(monkeypatch):
+    monkeypatch.delenv("NGSPICE_LIBRARY", raising=False)
+    assert "ngspice" in spice.library_path()
+    with pytest.raises(spice.SimulationError, match="NGSPICE_LIBRARY"):
+        spice.library_path("nosuchspice")
+
+
+def test_library_override(monkeypatch, tmp_path):
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(tmp_path / "libnosuchspice.so"))
+    assert spice.library_path() == str(tmp_path / "libnosuchspice.so")
+    with pytest.raises(spice.SimulationError, match="libnosuchspice"):
+        spice.load_library(spice.library_path())
+
+
+def test_output_currents_of_the_test_dac():
+    text = (CASES / "dac_cells.spice").read_text()
+    names = spice.output_currents(text, "test_dac", "xdut.xnotch.xdac")
+    assert names == [
+        "@n.xdut.xnotch.xdac.xfix0.nsg13_lv_nmos[ids]",
+        "@n.xdut.xnotch.xdac.xfix1.nsg13_lv_nmos[ids]",
+        "@n.xdut.xnotch.xdac.xu0.xsw.nsg13_lv_nmos[ids]",
+    ]
+
+
+@pytest.mark.parametrize(
+    "cell, message",
+    [("pmos_dac", "drain"), ("resistor_dac", "xr"), ("source_dac", "source"), ("empty_dac", "no NMOS"), ("no_dac", "no subcircuit")],
+)
+def test_output_currents_refused(cell, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.output_currents((CASES / "dac_cells.spice").read_text(), cell, "xdac")
+
+
+@pytest.mark.parametrize("text", ["", ".subckt dac tail\nxn tail a b c sg13_lv_nmos\n", ".ends dac\n", "xn tail a b c sg13_lv_nmos\n"])
+def test_output_currents_garbled(text):
+    with pytest.raises(spice.SimulationError):
+        spice.output_currents(text, "dac", "xdac")
+
+
+def test_output_currents_of_the_chain_dac():
+    names = spice.output_currents((spice.PROJECT / "circuits" / "notch_dac.sp").read_text(), "notch_dac", "xdut.xnotch.xdac")
+    assert names
+    assert all(re.fullmatch(r"@n\.xdut\.xnotch\.xdac(\.x\w+)+\.nsg13_lv_nmos\[ids\]", name) for name in names)
+
+
+def test_output_currents_command(tmp_path, capsys):
+    assert spice.main([str(CASES / "dac_cells.spice"), "test_dac", "xdac"]) == 0
+    assert capsys.readouterr().out.split() == [
+        "@n.xdac.xfix0.nsg13_lv_nmos[ids]", "@n.xdac.xfix1.nsg13_lv_nmos[ids]", "@n.xdac.xu0.xsw.nsg13_lv_nmos[ids]"
+    ]
+    assert spice.main([str(CASES / "dac_cells.spice"), "empty_dac", "xdac"]) == 1
+    output = capsys.readouterr()
+    assert not output.out and output.err.startswith("Error:")
+    assert spice.main([str(tmp_path / "none.spice"), "test_dac", "xdac"]) == 1
+    assert spice.main([]) == 2
+
+
+def source_line():
+    lines = [line for line in spice.CHAIN.read_text().splitlines() if re.match(r"rsrc\s", line, re.IGNORECASE)]
+    assert len(lines) == 1, "the chain needs exactly one source resistor rsrc"
+    return lines[0]
+
+
+@pytest.mark.parametrize("celsius", [-20, 85])
+def test_noise_figure_of_a_known_network(tmp_path, celsius):
+    # the chain's own source resistor in front of a resistor network at the circuit temperature
+    title, body = (CASES / "noise_network.sp").read_text().split("\n", 1)
+    (tmp_path / "deck.sp").write_text(f"{title}\n.temp {celsius}\n{source_line()}\n{body}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr[-400:]
+
+    (block,) = measure.read_wrdata(tmp_path / "noise.txt")
+    kelvin = celsius + 273.15
+    expected = 10 * math.log10(1 + kelvin / 290 * 81.25 / 50)
+    assert measure.mean_noise_figure_db(block.scale, block["inoise_spectrum"]) == pytest.approx(expected, abs=0.01)
+
+
+def test_supply_power_is_positive_for_a_load():
+    # 1.2 V across 1.2 kohm draws 1 mA from vsup
+    reader = spice.Reader(deck(("vsrc emf 0 dc 0 ac 1", "rdrain vdd 0 1.2k")))
+    assert bench.supply_power(reader, 16, 40) == pytest.approx(1.2e-3, rel=1e-6)
+    reader.close()
