@@ -35,9 +35,9 @@ check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-desense: setup
-	signoff sim $(CONFIG) desense --corner tt
+desense: setup layout
+	signoff sim benches/targets.toml desense --corner tt --samples 0
 
 # the tester procedure over all 32 cap codes on transistors, misses listed
-sweep: setup
-	signoff sim $(CONFIG) sweep --corner $(or $(CORNER),tt)
+sweep: setup layout
+	signoff sim benches/targets.toml sweep --corner $(or $(CORNER),tt) --samples 0

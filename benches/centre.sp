@@ -9,7 +9,13 @@ set wr_vecnames
 set appendwrite
 shell rm -f centre_on.txt centre_off.txt
 
-* every cap code, notch on then off
+* notch off, once: with en low every bank switch is open whatever the cap code
+alter venu dc = 0
+ac lin 241 4.4e9 6.8e9
+wrdata centre_off.txt v(bufout)
+alter venu dc = 1
+
+* every cap code, notch on
 let code = 0
 while code < 32
   let rest = code
@@ -28,13 +34,8 @@ while code < 32
   let bit = rest - 2*floor(rest/2)
   alter vc4u dc = bit
 
-  alter venu dc = 1
   ac lin 241 4.4e9 6.8e9
   wrdata centre_on.txt v(bufout)
-
-  alter venu dc = 0
-  ac lin 241 4.4e9 6.8e9
-  wrdata centre_off.txt v(bufout)
 
   let code = code + 1
 end
@@ -45,7 +46,6 @@ alter vc1u dc = 0
 alter vc2u dc = 0
 alter vc3u dc = 0
 alter vc4u dc = 0
-alter venu dc = 1
 ac lin 241 4.4e9 6.8e9
 wrdata centre_on.txt v(bufout)
 .endc

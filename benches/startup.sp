@@ -20,7 +20,7 @@ echo tail_op_ua = $&tail_op
 * power-up from zero
 * supplies, bias pins and code pins ramp from 0 over 1 us, as the chip sees them, and en rises at 2 us
 * the code pins are fixed gains on their unit sources, so the unit sources are the ones ramped
-foreach source vsup vsupb vsupm vbs_lna vbs_pair vbs_dac vbs_buf vbs_mix vc0u vc1u vc2u vc3u vc4u vd0u vd1u vd2u vd3u vd4u vd5u
+foreach source vsup vsupb vsupm vbs_lna vbs_cas vbs_pair vbs_dac vbs_buf vbs_mix vc0u vc1u vc2u vc3u vc4u vd0u vd1u vd2u vd3u vd4u vd5u
   let level = @{$source}[dc]
   alter @{$source}[pwl] = [ 0 0 1u $&level ]
 end

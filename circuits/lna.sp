@@ -1,5 +1,5 @@
 * lna: inductively degenerated cascode, gate-coil input match
-.subckt lna rfin rfout x vdd vss vb_lna
+.subckt lna rfin rfout x vdd vss vb_lna vb_cas
 
 * pad and esd load, estimate
 cpad rfin vss 100f
@@ -18,9 +18,16 @@ xls s vss coil l=0.45n
 * wide for gm/id near 10 at 6.5 ma
 xm1 x g s vss sg13_lv_nmos w=300u l=0.13u ng=60
 * low current density keeps x near 0.4 v at ss and 1.08 v, gm2 near 40 ms
-xm2 rfout vdd x vss sg13_lv_nmos w=140u l=0.13u ng=28
+xm2 rfout gcas x vss sg13_lv_nmos w=260u l=0.13u ng=52
+
+* cascode gate
+* held at a fixed level, so that x and the notch's headroom do not follow vdd
+* about 2 kohm into 10 pf filters the bias pin's noise far below the band and holds the gate near ground in the band
+xrcas vb_cas gcas vss rppd w=0.5u l=3.5u
+xccas1 gcas vss cap_cmim w=58u l=58u
+xccas2 gcas vss cap_cmim w=58u l=58u
 * about 270 ohm, bleeds 2.5 ma past xm2 so that xm1 runs at 6.6 ma while x stays high
-xrbl vdd x vss rppd w=4u l=4u
+xrbl vdd x vss rppd w=4u l=3u
 
 * load
 * resonates with the mixer, buffer and drain capacitance near 3.8 ghz

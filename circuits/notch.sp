@@ -1,10 +1,10 @@
 * q-enhanced series notch from the cascode source to the decoupled supply
 .subckt notch x vdd vss en c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 vb_pair vb_dac
-xl1 x a coil l=2.0n
+xl1 x a coil l=1.7n
 xtank a b tail vdd vss en c0 c1 c2 c3 c4 vb_pair notch_tank
-xl2 b vdd coil l=2.0n
+xl2 b vdd coil l=1.7n
 xdac tail vdd vss en d0 d1 d2 d3 d4 d5 iref notch_dac
-xref iref vdd vss en vb_dac notch_ref
+xref iref vdd vss en vb_dac vb_pair notch_ref
 
 * own decoupling for the l2 return, kept apart from the load coil's
 xcdec1 vdd vss cap_cmim w=30u l=30u

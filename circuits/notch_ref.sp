@@ -1,5 +1,5 @@
 * notch dac reference: ptat over rppd plus vgs over rppd, summed into the dac's sink diode
-.subckt notch_ref iref vdd vss en vb_dac
+.subckt notch_ref iref vdd vss en vb_dac vb_pair
 
 * enable
 xenip enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -48,4 +48,10 @@ xoffn2 h enb vss vss sg13_lv_nmos w=1u l=0.13u
 * the ptat part alone spreads 1.6 to 1 from ff_cold to ss_cold; the mix holds midscale near the pair's need
 xmir3 iref mir vdd vdd sg13_lv_pmos w=32u l=2u ng=5
 xmirc3 iref p vdd vdd sg13_lv_pmos w=39u l=2u ng=5
+
+* sink diode of four dac units, cascoded by a replica of the pair at the pair's current density
+* and a replica of the steering switch, so that it sits at the tail's level as the sinks do
+xcas iref vb_pair cas vss sg13_lv_nmos w=8u l=0.13u
+xcsw cas vdd dref vss sg13_lv_nmos w=8u l=0.13u
+xdiode dref iref vss vss sg13_lv_nmos w=128u l=1u ng=8
 .ends notch_ref

@@ -17,11 +17,13 @@ POWER_CODE = 16
 # failing ring and understate rejection
 METHOD = "trap"
 
-# ring kick of 20 ps through the 50 ohm source, with 5 ps steps for about 30 points a period at 6 GHz
+# ring kick of 20 ps through the 50 ohm source, with 10 ps steps for about 16 points a period at 6 GHz
+# the run stops at 20 ns, so it can show a settle time under 18 ns only; a ring still above 10% there
+# fails the row rather than reading as a pass against the 50 ns limit
 KICK_VOLTS = 0.1
 KICK_DELAY = 1e-9
-RING_STOP = 55e-9
-RING_STEP = 5e-12
+RING_STOP = 20e-9
+RING_STEP = 10e-12
 RING_OFFSET = 8
 
 # trap shifts a resonance down by (omega h)^2/12, so tones step at 2 ps to keep the notch within
@@ -29,8 +31,8 @@ RING_OFFSET = 8
 TONE_HZ = 4e9
 TONE_DBM = -40
 BLOCKER_DBM = -30
-TONE_STOP = 10e-9
-TONE_WINDOW = (4e-9, 10e-9)
+TONE_STOP = 7e-9
+TONE_WINDOW = (4e-9, 7e-9)
 TONE_STEP = 2e-12
 
 # desense steps coarser to keep the bisection near 300 s of CPU
@@ -83,9 +85,11 @@ def ring_code(working_code):
     return code
 
 
-def settle_figure(settle, stop=RING_STOP):
-    """Settle time to print; a ring that never settles reads as the whole run, which is above the limit."""
-    return stop if settle is None else settle
+def settle_figure(settle, cap_code, dac_code):
+    """Settle time to print; a ring that never settles within the run cannot be judged, so it fails."""
+    if settle is None:
+        raise TraceError(f"cap code {cap_code} at dac code {dac_code}: the ring never fell below 10% in the run")
+    return settle
 
 
 def trim_table(results, rejections=None):
@@ -154,31 +158,32 @@ def run_ring():
     results = trim_all(reader)
 
     # every cap code must be rung at code + 8, so a missing one fails the bench after the others have run
-    misses = []
+    misses, codes = [], []
     for result in results:
         if not result.found:
             misses.append(f"cap code {result.cap_code} has no working code ({result.reason})")
             continue
         try:
-            code = ring_code(result.working_code)
+            codes.append((result.cap_code, ring_code(result.working_code)))
         except TraceError as error:
             misses.append(f"cap code {result.cap_code}: {error}")
-            continue
 
-        # the same kick with the notch off holds the LNA's own response, which is taken out
+    def kick(cap_code, dac_code, enable):
+        return reader.transient(cap_code, dac_code, enable, RING_STEP, RING_STOP, ["v(bufout)"], max_step=RING_STEP, method=METHOD)
+
+    # with en low every bank switch is open and the dac is off whatever the codes, so one run of the
+    # same kick holds the LNA's own response for every cap code, and it is taken out of each
+    if codes:
         start = time.process_time()
-        runs = [
-            reader.transient(result.cap_code, code, enable, RING_STEP, RING_STOP, ["v(bufout)"], max_step=RING_STEP, method=METHOD)
-            for enable in (True, False)
-        ]
-        cpu = time.process_time() - start
-
-        on, off = runs
-        settle = measure.ring_settle_time(on["time"], on["v(bufout)"], off["time"], off["v(bufout)"], KICK_DELAY)
-        if settle is None:
-            note(f"cap code {result.cap_code} at dac code {code}: the ring never fell below 10% in the run")
-        figure("settle_ns", settle_figure(settle) * 1e9)
-        figure(f"ring_cpu_c{result.cap_code}_s", cpu)
+        off = kick(*codes[0], False)
+        for cap_code, dac_code in codes:
+            on = kick(cap_code, dac_code, True)
+            settle = measure.ring_settle_time(on["time"], on["v(bufout)"], off["time"], off["v(bufout)"], KICK_DELAY)
+            try:
+                figure("settle_ns", settle_figure(settle, cap_code, dac_code) * 1e9)
+            except TraceError as error:
+                misses.append(str(error))
+        figure("ring_cpu_s", time.process_time() - start)
 
     finish(reader)
     if misses:

@@ -206,7 +206,8 @@ def mean_noise_figure_db(frequencies, inoise, low=3.1e9, high=4.8e9):
     return 10 * math.log10(band_mean(frequencies, noise_factor(inoise), low, high))
 
 
-NOISE_GROUPS = ("pair", "dac", "coils", "switches", "m1", "m2", "bleed", "lg", "load")
+# the drawn tank is flat once extracted, so its pair, switches and resistors are one group
+NOISE_GROUPS = ("tank", "dac", "ref", "coils", "m1", "m2", "bleed", "lg", "load")
 
 
 def noise_group(device):
@@ -216,13 +217,8 @@ def noise_group(device):
         below = path[path.index("xnotch") + 1:]
         if below and below[0] in ("xl1", "xl2"):
             return "coils"
-        if below and below[0] == "xdac":
-            return "dac"
-        if below and below[0] == "xtank":
-            if any(part in ("xpair1", "xpair2") for part in below[1:]):
-                return "pair"
-            if any(part.startswith("xsw") for part in below[1:]):
-                return "switches"
+        if below and below[0] in ("xdac", "xref", "xtank"):
+            return below[0][1:]
     if "xlna" in path:
         below = path[path.index("xlna") + 1:]
         if below and below[0] in ("xm1", "xm2"):
@@ -251,12 +247,12 @@ def noise_shares(pairs):
         raise MeasureError("no device contributions")
 
     # ngspice adds each noise source of a device as DEVICE_SOURCE; keep the device totals only
-    names = sorted(devices)
-    totals = {
-        name: value
-        for name, value in devices.items()
-        if not any(other != name and name.startswith(other + "_") for other in names)
-    }
+    # an extracted block lists thousands of devices, so prefixes are looked up rather than compared pairwise
+    def is_source(name):
+        cuts = [index for index, character in enumerate(name) if character == "_"]
+        return any(name[:index] in devices for index in cuts)
+
+    totals = {name: value for name, value in devices.items() if not is_source(name)}
 
     shares = dict.fromkeys(NOISE_GROUPS, 0.0)
     for name, value in totals.items():

@@ -60,19 +60,20 @@ def _centre_traces(path, count):
 
 
 def centre(folder):
+    # one notch-off trace serves every cap code, because en low opens every bank switch
     axis, on = _centre_traces(folder / "centre_on.txt", CAP_CODES + 1)
-    off_axis, off = _centre_traces(folder / "centre_off.txt", CAP_CODES)
+    off_axis, (off,) = _centre_traces(folder / "centre_off.txt", 1)
     if off_axis.size != axis.size or not np.allclose(off_axis, axis, rtol=1e-9, atol=0):
         raise PostError("centre_on.txt and centre_off.txt have different frequency axes")
 
     centres, missing = [], []
     for code in range(CAP_CODES):
-        found, reason = find_centre(axis, on[code], off[code])
+        found, reason = find_centre(axis, on[code], off)
         centres.append(found)
         if found is None:
             missing.append(f"cap code {code}: {reason}")
 
-    repeat, reason = find_centre(axis, on[CAP_CODES], off[0])
+    repeat, reason = find_centre(axis, on[CAP_CODES], off)
     if missing:
         raise PostError("no centre, so the range fails. " + ". ".join(missing))
     if repeat is None:
@@ -107,6 +108,27 @@ def dac(folder):
     return figures
 
 
+RING63_CODES = (0, 16, 31)
+RING63_KICK = 1e-9
+
+
+def ring63(folder):
+    """Settle time of the ring alone at DAC code 63, each cap code against the notch off."""
+    off = _one_block(folder / "ring63_off.txt")
+    figures, unsettled = {}, []
+    for code in RING63_CODES:
+        on = _one_block(folder / f"ring63_c{code}.txt")
+        settle = measure.ring_settle_time(on.scale.real, on["v(bufout)"], off.scale.real, off["v(bufout)"], RING63_KICK)
+        if settle is None:
+            unsettled.append(code)
+        else:
+            figures[f"settle_c{code}_ns"] = settle * 1e9
+    if unsettled:
+        raise PostError("the ring never fell below 10% at cap code " + ", ".join(map(str, unsettled)))
+    figures["settle_ns"] = max(figures.values())
+    return figures
+
+
 def startup(folder):
     path = folder / "run.log"
     if not path.is_file():
@@ -117,7 +139,7 @@ def startup(folder):
     return {"tail_ratio": measure.tail_ratio(operating, end)}
 
 
-BENCHES = {"ac": ac, "noise": noise, "centre": centre, "dac": dac, "startup": startup}
+BENCHES = {"ac": ac, "noise": noise, "centre": centre, "dac": dac, "ring63": ring63, "startup": startup}
 
 
 def main(arguments):

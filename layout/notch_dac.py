@@ -9,10 +9,9 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
 # device sizes (um), as in circuits/notch_dac.sp
-SINK_W = 16.0
+SINK_W = 32.0
 SINK_L = 1.0
-# the schematic's single 16 um finger is folded into 8 here, and LVS adds the parallel fingers back up
-SINK_FINGERS = 8
+SINK_FINGERS = 2
 SWITCH_W = 2.0
 SWITCH_L = 0.13
 LOGIC_NMOS_W = 0.5
@@ -23,7 +22,8 @@ OFF_W = 1.0
 # unit counts
 BITS = 6
 FIXED_UNITS = 32
-DIODE_UNITS = 4
+# four positions near the centroid are left to dummies, because the sink diode sits in the reference
+SPARE_UNITS = 4
 COLUMNS = 9
 ROWS = 11
 
@@ -192,7 +192,7 @@ def band_y(net):
 # common-centroid assignment
 def assign_units():
     assert COLUMNS % 2 == 1 and ROWS % 2 == 1
-    assert COLUMNS * ROWS == DIODE_UNITS + FIXED_UNITS + 2**BITS - 1
+    assert COLUMNS * ROWS == SPARE_UNITS + FIXED_UNITS + 2**BITS - 1
     centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
     pairs = []
     for row in range(ROWS):
@@ -203,7 +203,7 @@ def assign_units():
     pairs.sort(key=lambda pair: (round((pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2, 6),
                                  math.atan2(pair[0][1] - centre[1], pair[0][0] - centre[0])))
 
-    groups = {"diode": DIODE_UNITS // 2, "fixed": FIXED_UNITS // 2}
+    groups = {"spare": SPARE_UNITS // 2, "fixed": FIXED_UNITS // 2}
     for bit in range(1, BITS):
         groups[f"bit{bit}"] = 2 ** bit // 2
     placed = {name: 0 for name in groups}
@@ -241,8 +241,9 @@ def sink_tile(x, y, kind, bit=None):
     via1(x + SINK_ACTIV_W + 0.79, y + VSS_Y)
 
     # dummies have every terminal on vss, so LVS drops them and the schematic needs none
+    # every column of a dummy is on vss, so the inner ones tie the gate bar down
     if kind == "dummy":
-        for left in sources:
+        for left in SINK_COLUMNS:
             if centres[0] < left < centres[-1]:
                 box(METAL1, x + left, y - 0.3, x + left + COLUMN_W, y + 0.05)
         for left in drains:
@@ -256,17 +257,6 @@ def sink_tile(x, y, kind, bit=None):
     for left in drains:
         box(METAL1, x + left, y + SINK_ACTIV_H - 0.01, x + left + COLUMN_W, y + DRAIN_BAR[1])
     box(METAL1, x + drains[0], y + DRAIN_BAR[0], x + drains[-1] + COLUMN_W, y + DRAIN_BAR[1])
-
-    if kind == "diode":
-        # drain to gate through a metal3 jumper over the vss track
-        jumper = x + drains[0] + COLUMN_W / 2
-        middle = y + sum(DRAIN_BAR) / 2
-        via1(jumper, middle)
-        square(METAL2, jumper, middle, 0.4)
-        via2(jumper, middle)
-        box(METAL3, jumper - 0.15, y + IREF_Y - 0.145, jumper + 0.15, middle + 0.2)
-        via2(jumper, y + IREF_Y)
-        return
 
     centre_x = x + SINK_ACTIV_W / 2
     box(METAL1, centre_x - 0.08, y + DRAIN_BAR[0], centre_x + 0.08, y + SWITCH_Y)
@@ -396,8 +386,8 @@ for row in range(-1, ROWS + 1):
             sink_tile(x, y, "dummy")
             continue
         group, _ = grid[position]
-        if group == "diode":
-            sink_tile(x, y, "diode")
+        if group == "spare":
+            sink_tile(x, y, "dummy")
         elif group == "fixed":
             sink_tile(x, y, "fixed")
         else:

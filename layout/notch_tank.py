@@ -8,20 +8,20 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # device sizes, um, as in circuits/notch_tank.sp
-UNIT_CAP_W = 2.5
-UNIT_CAP_L = 2.5
-UNIT_SWITCH_W = 3.0
-UNIT_SWITCH_NG = 2
-BASE_CAP_W = 9.5
-BASE_CAP_L = 9.5
-BASE_SWITCH_W = 24.0
-BASE_SWITCH_NG = 8
+UNIT_CAP_W = 2.7
+UNIT_CAP_L = 2.7
+UNIT_SWITCH_W = 3.6
+UNIT_SWITCH_NG = 1
+BASE_CAP_W = 6.0
+BASE_CAP_L = 6.0
+BASE_SWITCH_W = 14.4
+BASE_SWITCH_NG = 2
 PULLDOWN_W = 0.5
-PULLDOWN_L = 38.0
-PAIR_W = 36.0
-PAIR_NG = 18
-COUPLING_CAP_W = 10.0
-COUPLING_CAP_L = 10.0
+PULLDOWN_L = 33.0
+PAIR_W = 68.0
+PAIR_NG = 8
+COUPLING_CAP_W = 11.0
+COUPLING_CAP_L = 11.0
 BIAS_W = 0.5
 BIAS_L = 40.0
 NAND_W = 1.0

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from gienotch import bench, measure, procedure, spice
+from gienotch.procedure import TraceError
 
 from test_procedure import Notch
 
@@ -59,10 +60,10 @@ def test_ring_code_is_eight_above():
         bench.ring_code(56)
 
 
-def test_settle_figure_falls_back_to_the_run():
-    assert bench.settle_figure(12e-9) == 12e-9
-    assert bench.settle_figure(None) == bench.RING_STOP
-    assert bench.RING_STOP * 1e9 > 50
+def test_settle_figure_fails_an_unsettled_ring():
+    assert bench.settle_figure(12e-9, 0, 40) == 12e-9
+    with pytest.raises(TraceError, match="cap code 16 at dac code 48"):
+        bench.settle_figure(None, 16, 48)
 
 
 def test_trim_table():

@@ -131,9 +131,9 @@ def test_band_mean_interpolates_edges():
 
 
 def test_noise_groups():
-    assert measure.noise_group("n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos") == "pair"
-    assert measure.noise_group("n.xdut.xnotch.xtank.xpair2.nsg13_lv_nmos") == "pair"
-    assert measure.noise_group("n.xdut.xnotch.xtank.xbit4.xsw2.nsg13_lv_nmos") == "switches"
+    assert measure.noise_group("n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos") == "tank"
+    assert measure.noise_group("n.xdut.xnotch.xtank.x17.nsg13_lv_nmos") == "tank"
+    assert measure.noise_group("n.xdut.xnotch.xref.xref2.nsg13_lv_nmos") == "ref"
     assert measure.noise_group("r.xdut.xnotch.xl1.rskin") == "coils"
     assert measure.noise_group("r.xdut.xnotch.xl2.rseries") == "coils"
     assert measure.noise_group("n.xdut.xnotch.xdac.xm1.nsg13_lv_nmos") == "dac"
@@ -161,7 +161,7 @@ def test_noise_shares():
     ]
     shares = measure.noise_shares(pairs)
     assert shares["m1"] == pytest.approx(36.0)
-    assert shares["pair"] == pytest.approx(25.0)
+    assert shares["tank"] == pytest.approx(25.0)
     assert shares["dac"] == 0
     with pytest.raises(MeasureError):
         measure.noise_shares(pairs[1:])

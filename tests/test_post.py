@@ -81,7 +81,7 @@ def test_noise(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert figures["nf_avg_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
     assert figures["nf_off_avg_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-4)
-    assert figures["noise_pair_pct"] == pytest.approx(9.0)
+    assert figures["noise_tank_pct"] == pytest.approx(9.0)
     assert figures["noise_m1_pct"] == pytest.approx(25.0)
     assert figures["noise_coils_pct"] == pytest.approx(4.0)
     assert figures["noise_dac_pct"] == 0
@@ -94,7 +94,7 @@ def test_noise_missing_parts(tmp_path, monkeypatch, capsys):
     assert status == 1 and "noise_off_parts.txt" in error
 
 
-def centre_files(folder, centres, repeat=None, off_count=32):
+def centre_files(folder, centres, repeat=None, off_count=1):
     on, off = [], []
     for code, centre in enumerate(centres):
         notch = Notch(centre)
@@ -159,9 +159,9 @@ def test_centre_missing_code(tmp_path, monkeypatch, capsys):
 
 
 def test_centre_wrong_block_count(tmp_path, monkeypatch, capsys):
-    centre_files(tmp_path, CENTRES, off_count=31)
+    centre_files(tmp_path, CENTRES, off_count=2)
     status, _, error = run(monkeypatch, tmp_path, "centre", capsys)
-    assert status == 1 and "31 blocks" in error
+    assert status == 1 and "2 blocks" in error
 
 
 def test_dac(tmp_path, monkeypatch, capsys):
@@ -211,6 +211,41 @@ def test_startup_missing_value(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("tail_op_ua = 4.0e+02\n")
     status, _, error = run(monkeypatch, tmp_path, "startup", capsys)
     assert status == 1 and "tail_end_ua" in error
+
+
+def ring_files(folder, taus, stop=25e-9):
+    """Kick at 1 ns: a feedthrough of 1.0 decaying in 0.1 ns, plus a 6 GHz ring of 0.2 with each time constant."""
+    time = np.linspace(0, stop, 5001)
+    after = np.clip(time - 1e-9, 0, None)
+    feedthrough = np.where(time >= 1e-9, np.exp(-after / 0.1e-9), 0.0)
+    write_blocks(folder / "ring63_off.txt", [("time", time, {"v(bufout)": feedthrough})])
+    for code, tau in zip((0, 16, 31), taus):
+        ring = np.where(time >= 1e-9, 0.2 * np.exp(-after / tau) * np.sin(2 * np.pi * 6e9 * after), 0.0)
+        write_blocks(folder / f"ring63_c{code}.txt", [("time", time, {"v(bufout)": feedthrough + ring})])
+
+
+@pytest.mark.parametrize("taus", [(2e-9, 5e-9, 1e-9), (1e-9, 2e-9, 5e-9)])
+def test_ring63_takes_the_slowest_ring(tmp_path, monkeypatch, capsys, taus):
+    ring_files(tmp_path, taus)
+    status, figures, _ = run(monkeypatch, tmp_path, "ring63", capsys)
+    assert status == 0
+    # the envelope falls below 10% of its peak after tau ln 10, within a quarter period
+    for code, tau in zip((0, 16, 31), taus):
+        assert figures[f"settle_c{code}_ns"] == pytest.approx(tau * math.log(10) * 1e9, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(5 * math.log(10), abs=0.05)
+
+
+def test_ring63_unsettled_fails(tmp_path, monkeypatch, capsys):
+    ring_files(tmp_path, (2e-9, 30e-9, 1e-9))
+    status, figures, error = run(monkeypatch, tmp_path, "ring63", capsys)
+    assert status == 1 and not figures and "cap code 16" in error
+
+
+def test_ring63_missing_trace(tmp_path, monkeypatch, capsys):
+    ring_files(tmp_path, (2e-9, 5e-9, 1e-9))
+    (tmp_path / "ring63_c31.txt").unlink()
+    status, figures, error = run(monkeypatch, tmp_path, "ring63", capsys)
+    assert status == 1 and not figures and "missing" in error
 
 
 def test_unknown_bench(monkeypatch, tmp_path, capsys):
