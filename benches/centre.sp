@@ -9,6 +9,9 @@ set wr_vecnames
 set appendwrite
 shell rm -f centre_on.txt centre_off.txt
 
+* the loop counter lives in the const plot, set before any analysis makes a plot of its own
+let code = 0
+
 * notch off, once: with en low every bank switch is open whatever the cap code
 alter venu dc = 0
 ac lin 241 4.4e9 6.8e9
@@ -16,7 +19,6 @@ wrdata centre_off.txt v(bufout)
 alter venu dc = 1
 
 * every cap code, notch on
-let code = 0
 while code < 32
   let rest = code
   let bit = rest - 2*floor(rest/2)

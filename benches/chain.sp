@@ -17,7 +17,7 @@ vsup vdd 0 {vdd}
 vsupb vddb 0 {vddb}
 vsupm vddm 0 {vdd}
 
-* source and loads; the source resistor sits at 290 K for noise, the load is the analyser and stays quiet
+* source and loads, both noiseless; the noise figure refers the output noise to a 290 k source by calculation
 rsrc emf rfin 50 noisy=0
 rload bufout 0 50 noisy=0
 xmix rfout vddm 0 vb_mix mixer_iq

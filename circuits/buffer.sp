@@ -6,7 +6,7 @@
 xm1 vddb in src vss sg13_lv_nmos w=200u l=0.13u ng=40
 * 13 times the replica, about 6.5 ma
 xm2 src sink vss vss sg13_lv_nmos w=80u l=0.13u ng=16
-* a few ohms at 3 ghz against the 50 ohm load
+* about 14 ohm at 3.1 ghz against the 50 ohm load, 0.3 db of loss
 xcout src out cap_cmim w=50u l=50u
 
 * sink bias

@@ -17,7 +17,7 @@ xls s vss coil l=0.45n
 * cascode
 * wide for gm/id near 10 at 6.5 ma
 xm1 x g s vss sg13_lv_nmos w=300u l=0.13u ng=60
-* low current density keeps x near 0.4 v at ss and 1.08 v, gm2 near 40 ms
+* wide at a low current density, so x sits near 0.47 v at ss_hot, gm2 near 40 ms
 xm2 rfout gcas x vss sg13_lv_nmos w=260u l=0.13u ng=52
 
 * cascode gate
@@ -26,7 +26,7 @@ xm2 rfout gcas x vss sg13_lv_nmos w=260u l=0.13u ng=52
 xrcas vb_cas gcas vss rppd w=0.5u l=3.5u
 xccas1 gcas vss cap_cmim w=58u l=58u
 xccas2 gcas vss cap_cmim w=58u l=58u
-* about 270 ohm, bleeds 2.5 ma past xm2 so that xm1 runs at 6.6 ma while x stays high
+* about 200 ohm, carries 3.5 ma past xm2 at tt, so xm1 runs at 6.5 ma while gm2 stays low
 xrbl vdd x vss rppd w=4u l=3u
 
 * load
@@ -38,7 +38,7 @@ xrl rfout vdd vss rppd w=2u l=5u
 xcdec vdd vss cap_cmim w=40u l=40u
 
 * bias replica
-* 1/30 of xm1, draws about 0.25 ma from vb_lna
+* 1/30 of xm1 by width, 1/26 by current, about 0.25 ma from vb_lna
 xrrep vb_lna rep vss rppd w=1u l=9u
 xm3 rep rep vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xcrep rep vss cap_cmim w=20u l=20u

@@ -10,7 +10,7 @@ xref iref vdd vss en vb_dac vb_pair notch_ref
 xcdec1 vdd vss cap_cmim w=30u l=30u
 xcdec2 vdd vss cap_cmim w=30u l=30u
 
-* wire loads, estimates
+* routing outside the drawn core, estimates
 cwire_a a vss 10f
 cwire_b b vss 10f
 cwire_tail tail vss 20f

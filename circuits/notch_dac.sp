@@ -35,7 +35,7 @@ xbuf5p d5t d5b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf5n d5t d5b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * fixed half, 32 units
-* long sinks for matching, wide for a low vdsat, because the tail leaves them only 0.14 to 0.26 v
+* long sinks for matching, wide for a low vdsat, because the tail leaves them only 0.2 to 0.3 v
 xfix00 tail vdd fm00 vss sg13_lv_nmos w=2u l=0.13u
 xfsk00 fm00 iref vss vss sg13_lv_nmos w=32u l=1u ng=2
 xfix01 tail vdd fm01 vss sg13_lv_nmos w=2u l=0.13u

@@ -34,7 +34,7 @@ xgi4p g4 nand4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xgi4n g4 nand4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * base cell, closed while en is high
-* sets the top of the range near 6.2 ghz
+* sets the top of the range near 6.2 ghz once the bank is extracted
 xcabase a nabase cap_cmim w=6u l=6u
 xswbase nabase en nbbase vss sg13_lv_nmos w=14.4u l=0.13u ng=2
 xcbbase b nbbase cap_cmim w=6u l=6u
@@ -42,9 +42,8 @@ xrpabase nabase vss vss rppd w=0.5u l=33u
 xrpbbase nbbase vss vss rppd w=0.5u l=33u
 
 * bit 0, 1 unit cell
-* cmim pairs of about 10 ff give 3.5 ff per cell once the switch junctions are counted
-* a 3 um switch keeps the cell q near 30
-* 19 kohm pull-downs make an open cell lossy on purpose, so the pair's need stays flat over the cap codes
+* two cmim of about 11 ff in series, 4 ff a cell once the open switch and the inner nodes are counted
+* about 17 kohm pull-downs hold the inner nodes at ground and load an open cell a little
 xca0_0 a na0_0 cap_cmim w=2.7u l=2.7u
 xsw0_0 na0_0 g0 nb0_0 vss sg13_lv_nmos w=3.6u l=0.13u
 xcb0_0 b nb0_0 cap_cmim w=2.7u l=2.7u
@@ -214,11 +213,11 @@ xrpb4_15 nb4_15 vss vss rppd w=0.5u l=33u
 xpair1 a ga tail vss sg13_lv_nmos w=68u l=0.13u ng=8
 xpair2 b gb tail vss sg13_lv_nmos w=68u l=0.13u ng=8
 
-* gate coupling, about ten times the gate capacitance
+* gate coupling, large against the pair's gate capacitance so that most of the swing reaches the gates
 xccb b ga cap_cmim w=11u l=11u
 xcca a gb cap_cmim w=11u l=11u
 
-* gate bias, 20 kohm to keep the coupling loss small
+* gate bias, about 20 kohm to keep the coupling loss small
 xrba vb_pair ga vss rppd w=0.5u l=40u
 xrbb vb_pair gb vss rppd w=0.5u l=40u
 .ends notch_tank

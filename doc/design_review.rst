@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation of concrete cases at the
-worst corner. Each finding below has the case that failed, its severity, the change that answers
+The plan was reviewed before any circuit was drawn, by calculation of concrete cases at the worst
+corner. Each finding below has the case that failed, its severity, the change that answers
 it, and the bench or run of this repository that covers it. The run that gave each figure is
 named in the results table of the README.
 
@@ -79,8 +79,8 @@ named in the results table of the README.
      - A code change by ``alterparam`` and ``reset`` might draw the mismatch again, so that one
        sample mixes many dies and the trim keeps the luckiest draw.
      - serious if true
-     - With ngspice 45 on this machine a reset kept the draw (two devices, seeds 1, 3, 5 and 7,
-       read before and after). Code pins are still driven from bench sources and changed with
+     - With ngspice 45 on this machine a reset kept the draw (two devices, seeds 3 and 7, read
+       before and after, as tests/test_mismatch_draw.py does). Code pins are still driven from bench sources and changed with
        ``alter`` only, without reset, and every bench that loops over codes reads its first code
        again at the end and fails if the reading does not repeat.
      - ``centre`` and ``dac`` benches (repeat block), the transistor reader's repeat check in
@@ -92,8 +92,8 @@ Review of the first cut
 The first cut changed the plan in four places: the DAC reference became the sum of a PTAT-over-rppd
 beta multiplier and a VGS-over-rppd loop, Z_x came out near 15 ohm instead of 33 ohm, an rppd bleed
 of about 270 ohm from vdd to x carries 2.5 mA past M2, and the pair and its tail grew (36 um devices,
-about 1.1 mA). These changes were reviewed in the same way, by hand and with a few single-corner
-runs, without any part in the design.
+about 1.1 mA). These changes were reviewed in the same way, by calculation and with a few
+single-corner runs of the project's benches.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +139,108 @@ runs, without any part in the design.
      - None yet. The whole run stays near the planned CPU time.
      - The wall time of a CI run, recorded in the README.
 
-Checked and found sound in the same review: the crossings ff at 85 C and 1.08 V (working codes 36
-to 38, depth 34 to 43.5 dB) and ss at -20 C and 1.32 V (codes 33 to 35, 40 to 48 dB); code + 8 at
-ss_hot stays below the oscillation threshold (G over G_need 1.09 against about 1.4); both reference
-loops start from their zero state while vb_dac is present; the AC-coupled pair cannot latch and
-stays saturated at ss_cold; the bleed and the lower Z_x keep NF, S21 and S11 in their limits at
-ss_hot; trap integration at 2 ps shifts the notch by about 2 MHz.
+The same review also looked at two crossings of the specification's ranges, code + 8 at ss_hot,
+the start-up of both reference loops, the pair's latch state and the noise at ss_hot. Its figures
+were not recorded with the runs that made them, and the circuits have since changed, so they are
+not repeated here. The crossings of the reworked design are listed under its own review below.
+
+Repairs from the review of the first cut
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - interface
+     - Oscillation from DAC code 49 at ff_cold, 22.6 dB of blocker rejection at ff_cold, 22.2 dB
+       of depth at ff, 85 C, 1.32 V, pair and sinks within 31 mV of triode at ss_hot.
+     - serious
+     - The notch interface rework of the design notes: 1.7 nH coils, a fixed cascode gate on the
+       new pin vb_cas, a wider pair and cascode, a larger bleed, and the sink diode held at the
+       tail's level.
+     - Rows ``ring_code63`` at every corner, ``function``, ``depth_fast_hot``,
+       ``trim_codes_fast_hot``, ``depth_mismatch_ff_cold`` and ``trim_codes_mismatch_ff_cold``.
+   * - V1
+     - A 50 ohm source with ``temp=16.85`` makes 317 K of noise at every temperature, so every
+       NF read about 0.2 dB high (3.35 against 3.16 dB at tt).
+     - serious
+     - The source resistor is noiseless and F = 1 + inoise^2 / (4 k 290 K 50 ohm).
+     - ``test_noise_figure_of_a_known_network`` runs a resistor network of known NF at -20 and
+       85 C through the chain's own source line.
+   * - V2
+     - The dac rows judged a second copy of the notch whose x was an ideal VCVS copy of the
+       chain's x.
+     - serious
+     - The dac bench reads the chain's own DAC, the sum of the drain currents of every device on
+       the DAC's tail port, found in the netlist at run time.
+     - ``dac`` bench; tests of the device search in tests/test_spice.py.
+   * - V3
+     - The settle time took its 10 % from a peak that included the LNA's own response to the
+       kick, so a 69 ns ring read far shorter.
+     - serious
+     - The ring is judged on the run with the notch on less the same kick with the notch off.
+     - ``test_ring_settle_time_takes_the_ring_alone`` keeps the synthetic trace (69 ns).
+   * - V4
+     - Working code + 8 above 63 was capped with a note, and a cap code with no working code
+       printed nothing, so the ring row could pass on fewer codes.
+     - serious
+     - Both make the ring bench exit non-zero after the other codes have run, and so does a
+       ring that never falls below 10 % within the run.
+     - Tests in tests/test_bench.py on the test notch.
+   * - V5
+     - Start-up was shown only by ramping vdd with en and the codes already high, and reverse
+       conduction in the pair read as tail current.
+     - serious
+     - The startup bench ramps every supply, bias pin and code pin from zero, raises en at 2 us
+       and reads the DAC's own output current.
+     - ``startup`` bench at every corner (row ``startup``).
+   * - V6
+     - A loss sweep accepted a lost centre, and the command benches' arithmetic had no tests.
+     - minor
+     - Tests of rejection, gain, supply power, the code + 8 cap, the unsettled ring and the
+       range extremes in several orders.
+     - tests/test_bench.py, tests/test_procedure.py, tests/test_post.py.
+   * - V7
+     - Figures without a run behind them in the pending list and this table, and wording that
+       said who did the work.
+     - minor
+     - Each figure now names its run or is dropped.
+     - This document, the README and signoff/pending.
+   * - V8
+     - The transistor reader fell back to a fixed path for libngspice.
+     - minor
+     - The library is found through the system's loader, with NGSPICE_LIBRARY as an override,
+       and a clear error when none is found.
+     - Tests with the made-up library name nosuchspice.
+   * - V9
+     - Comments that disagreed with their devices (coupling cmim, buffer output cmim, replica
+       ratio).
+     - minor
+     - Corrected from an operating point of the chain at tt, ss_hot and ff_cold.
+     - Not covered by a test.
+   * - V10
+     - ``make run`` ran every mismatch sample and crossing row.
+     - minor
+     - It trims one die at typical and runs the tones, then prints a table of centre, working
+       code, depth and rejection.
+     - ``make run``.
+   * - V11
+     - The supply was ideal, and the notch's steered current returned through the load's own
+       supply node.
+     - serious if the depth falls
+     - See the bondwire run under the review of the rework below.
+     - A one-off trim run with 1 nH and 0.3 ohm in every supply, recorded below.
+   * - V12
+     - The mixer transconductors take a fixed VGS, so their current spreads 3.1 to 1 over the
+       corners.
+     - minor
+     - Not changed. Their input capacitance, which is the LNA's load, moves only from 39.2 to
+       42.5 fF at 4 GHz between ss_hot and ff_cold while their current moves from 174 to
+       539 uA, so the load's resonance moves by about 0.3 %.
+     - ``signoff sim`` of a private deck of mixer_iq alone at the four corners (mix).
+

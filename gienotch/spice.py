@@ -127,9 +127,12 @@ def subcircuits(text):
 
 
 def output_currents(text, cell, path):
-    """ngspice vectors of the NMOS drain currents into a subcircuit's first port, under its instance path.
+    """ngspice vectors of the NMOS currents on a subcircuit's first port, under its instance path.
 
-    Any other element that could carry DC current on that port is refused, because its current would be missed.
+    A device counts with either end on the port, because an extracted netlist names either end of a symmetric
+    switch its drain, and PSP reports ids in the direction in which the channel conducts, whatever the terminal
+    order. Any other element that could carry DC current on that port is refused, because its current would be
+    missed.
     """
     cells = subcircuits(text)
     cell, path = cell.lower(), path.lower()
@@ -138,13 +141,13 @@ def output_currents(text, cell, path):
     ports, _ = cells[cell]
     if not ports:
         raise SimulationError(f"the subcircuit {cell} has no ports")
-    names = _drains(cells, cell, ports[0], path, (cell,))
+    names = _channels(cells, cell, ports[0], path, (cell,))
     if not names:
-        raise SimulationError(f"no NMOS drain of {cell} sits on its output {ports[0]}")
+        raise SimulationError(f"no NMOS channel of {cell} sits on its output {ports[0]}")
     return names
 
 
-def _drains(cells, cell, net, path, trail):
+def _channels(cells, cell, net, path, trail):
     names = []
     for name, nodes, model in cells[cell][1]:
         if net not in nodes:
@@ -160,7 +163,7 @@ def _drains(cells, cell, net, path, trail):
             drain, _, source, _ = nodes
             if drain == source or net not in (drain, source):
                 continue
-            if drain != net or model.endswith("pmos"):
+            if model.endswith("pmos"):
                 raise SimulationError(f"{where} ({model}) has its {'drain' if drain == net else 'source'} on the output {net}")
             names.append(f"@n.{where}.n{model}[ids]")
         elif model in cells:
@@ -171,7 +174,7 @@ def _drains(cells, cell, net, path, trail):
                 raise SimulationError(f"{where} has {len(nodes)} nodes against the {len(ports)} ports of {model}")
             for port, node in zip(ports, nodes):
                 if node == net:
-                    names += _drains(cells, model, port, where, trail + (model,))
+                    names += _channels(cells, model, port, where, trail + (model,))
         elif model not in KIT_CAPACITORS:
             raise SimulationError(f"{where} ({model}) is on the output {net}, and its current cannot be read")
     return names

@@ -143,9 +143,15 @@ def test_output_currents_of_the_test_dac():
     ]
 
 
+def test_output_currents_with_sources_on_the_port():
+    # an extracted netlist may name either end of a symmetric switch its drain
+    names = spice.output_currents((CASES / "dac_cells.spice").read_text(), "source_dac", "xdac")
+    assert names == ["@n.xdac.xn.nsg13_lv_nmos[ids]", "@n.xdac.xm.nsg13_lv_nmos[ids]"]
+
+
 @pytest.mark.parametrize(
     "cell, message",
-    [("pmos_dac", "drain"), ("resistor_dac", "xr"), ("source_dac", "source"), ("empty_dac", "no NMOS"), ("no_dac", "no subcircuit")],
+    [("pmos_dac", "drain"), ("resistor_dac", "xr"), ("empty_dac", "no NMOS"), ("no_dac", "no subcircuit")],
 )
 def test_output_currents_refused(cell, message):
     with pytest.raises(spice.SimulationError, match=message):
@@ -160,19 +166,21 @@ def test_output_currents_garbled(text):
 
 def test_output_currents_of_the_chain_dac():
     names = spice.output_currents((spice.PROJECT / "circuits" / "notch_dac.sp").read_text(), "notch_dac", "xdut.xnotch.xdac")
-    assert names
+    assert len(names) == 95
     assert all(re.fullmatch(r"@n\.xdut\.xnotch\.xdac(\.x\w+)+\.nsg13_lv_nmos\[ids\]", name) for name in names)
 
 
 def test_output_currents_command(tmp_path, capsys):
-    assert spice.main([str(CASES / "dac_cells.spice"), "test_dac", "xdac"]) == 0
+    cases = str(CASES / "dac_cells.spice")
+    assert spice.main([cases, "test_dac", "xdac"]) == 0
     assert capsys.readouterr().out.split() == [
         "@n.xdac.xfix0.nsg13_lv_nmos[ids]", "@n.xdac.xfix1.nsg13_lv_nmos[ids]", "@n.xdac.xu0.xsw.nsg13_lv_nmos[ids]"
     ]
-    assert spice.main([str(CASES / "dac_cells.spice"), "empty_dac", "xdac"]) == 1
+    assert spice.main([cases, "empty_dac", "xdac"]) == 1
     output = capsys.readouterr()
     assert not output.out and output.err.startswith("Error:")
     assert spice.main([str(tmp_path / "none.spice"), "test_dac", "xdac"]) == 1
+    assert spice.main([cases, "test_dac", "xdac", "names"]) == 2
     assert spice.main([]) == 2
 
 

@@ -147,3 +147,75 @@ before the more linear pair can be kept.
 
 At the sink bias of 0.27 V a 32 um single-finger sink gave 2.66 times the current of a 16 um one,
 not twice. Unit sinks are scaled by fingers of the diode's own width.
+
+## Notch interface rework
+
+The first cut closed the loop that the pair cancels through an impedance Z_x of about 15 ohm at
+the cascode source, against about 32 ohm of loop loss with 2.0 nH coils. The chain oscillated at
+ff_cold from DAC code 49, the blocker compressed the pair at -30 dBm, the working code fell by
+about 15 codes from 1.08 to 1.32 V, and the a-side pair device and the DAC sinks sat within 31 mV
+of triode at ss_hot. The loop oscillates once the pair's conductance exceeds its need by
+1 + Re(Z_x) / R_loss, so the levers are the loop loss (coil inductance), Z_x, and how closely the
+DAC's midscale follows the need. Every lever that raises the threshold also loads the cascode
+source in the band, because below resonance the notch is a small reactance at x. The noise figure
+at ss_hot, where cap code 16 puts the notch near 5.2 GHz, bounds them all.
+
+The variants below were run as schematic simulations of the project's benches on working copies
+of the circuits (`signoff sim` of trim, noise, centre and a code-63 kick deck). Noise figures in
+the table still used the 317 K source of the first cut and read about 0.2 dB high.
+
+| Variant | Result | Kept |
+|---|---|---|
+| L1 = L2 = 1.0 nH, bank, switches, pair and tail doubled | NF 5.37 dB at ss_hot; code 63 stable at ff_cold | no |
+| L1 = L2 = 1.4 nH, bank scaled by 1.43 | NF 5.33 dB at ss_hot once the range was recentred | no |
+| L1 = L2 = 1.7 nH, bank scaled by 1.18, pair 68 um | NF 4.63 dB at ss_hot; code 63 stable at ff_cold with working codes 33 to 38 | yes |
+| Bleed raised to about 4.5 mA to raise Z_x | NF 5.14 dB at ss_hot, code 63 still oscillated at working code 27 | no |
+| DAC reference raised by 19 % | working codes 24 to 28 at ff_cold, where code 63 oscillated | no |
+| DAC sinks 2 um long | sink mirror error at ss_cold from -11 % to -9 % only | no |
+| Sink diode cascoded by a replica of the pair at its current density | mirror error at ss_cold from -11 % to -5 % | yes |
+| Pair 0.2 um long | no working code at ff, 85 C, 1.08 V | no |
+| Cascode gate on its own pin at 1.08 V | working codes at ff_cold from 29 to 32 up to 33 to 36, and code 63 settles there | yes |
+
+The kept design has 1.7 nH coils, a 68 um pair with 11 um coupling cmim, unit cells of two
+2.7 um cmim and a 3.6 um switch, and a base cell of 6 um cmim. The cascode device is 260 um wide
+with its gate on the new pin vb_cas (1.08 V through 50 ohm, then about 2 kohm and 10 pF on chip),
+and the bleed is about 200 ohm. The cascode source then sits near 0.47 V at ss_hot and no longer
+follows vdd. The DAC sinks are 32 um by 1 um, and the sink diode moved into the reference block,
+where a replica of the pair device biased from vb_pair and a replica steering switch hold its drain
+at the tail's level, as the sinks are held.
+
+The budget that follows, at the 1.7 nH design point, is checked by the benches named in the
+review table.
+
+| Figure | Budget |
+|---|---|
+| Loop loss R_loss at 5.5 GHz | about 27 ohm (coils 23 ohm, switches and pair output 4 ohm) |
+| Re(Z_x), 5 to 6.5 GHz | 12 to 15 ohm |
+| Oscillation threshold, G over G_need | about 1.45 at 6.4 GHz, higher toward 5 GHz |
+| Working codes over corners | 33 to 55, so that code 63 stays below 1.45 times the need and code + 8 exists |
+| Tail current at midscale | about 1.1 mA at tt |
+| Pair and sink margin to triode at ss_hot | at least 60 mV at code 32 and code 63 |
+| NF at ss_hot, cap code 16 | 4.5 dB against 5.0 dB |
+
+Extraction lowered the centres by about 10 %, because each unit cell's two inner nodes carry about
+1 fF to the substrate and its open switch about 0.5 fF across. The base cell was cut from 9.7 um to
+6 um cmim and the unit cmim raised to 2.7 um, which brings the extracted range back to about
+4.87 to 6.23 GHz at tt.
+
+## Extracted DAC too slow to simulate
+
+The first DAC layout folded each unit sink into eight fingers, so the extracted array held 1,144
+sink devices, 384 of them dummies, and the centre bench took 354 s of CPU at tt against about 50 s
+on the schematic. Sinks are now two fingers of 16 um, in the schematic and the layout alike, and
+the pair, switches and base switch use fewer, wider fingers. The extracted core holds about 680
+devices.
+
+## Extracted switches named the other way round
+
+On the extracted DAC every steering switch had its source on the tail, because Magic names either
+end of a symmetric device its drain, and the dac and startup benches refused the netlist. PSP's ids
+is the channel current in the direction in which it conducts, whatever the terminal order (one
+device and its mirror image at 0.5 V both read 82.3 uA in an ngspice op run at tt), so the output
+search now takes an NMOS with either end on the tail and sums ids alike. A device that conducted
+backwards into the tail would still read positive, which the DAC's switches cannot do in DC because
+their far end leads only into a sink.
