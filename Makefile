@@ -1,5 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gienotch.toml
+# the drawn blocks first, so that a broken layout shows before the long chain run
+CONFIGS := signoff/notch_tank.toml signoff/notch_dac.toml $(CONFIG)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := notch_tank notch_dac
 
@@ -28,7 +30,7 @@ build/%.gds: layout/%.py
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 signoff: setup layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the whole check as CI runs it
 check: test signoff

@@ -4,7 +4,7 @@
 
 * bias pin levels, each through 50 ohm
 .param vb_lna_v=1.2
-.param vb_cas_v=1.08
+.param vb_cas_v=1.2
 .param vb_pair_v=0.82
 .param vb_dac_v=0.6
 .param vb_buf_v=1.0

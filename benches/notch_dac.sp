@@ -1,21 +1,24 @@
-* notch_dac: tail current against code, the dac alone loaded by the tank's pair devices
+* notch_dac: tail current against code, the dac fed by its reference and loaded by the tank's pair devices
+.include ../circuits/notch_ref.sp
 xdac dac_tail vdd 0 en d0 d1 d2 d3 d4 d5 iref notch_dac
+xref iref vdd 0 en vb_dac vg notch_ref
 
 vsup vdd 0 {vdd}
 
 * pair devices of the tank at their bias, gates at vb_pair, drains at the cascode source level and at vdd
-* the cascode source sits about 0.68 v under vdd at every corner; 37 ohm is its 1/gm plus the coil's dc loss
-vx xs 0 {vdd-0.68}
+* the fixed cascode gate holds the cascode source near 0.49 v at every corner; 37 ohm is its 1/gm plus the coil's dc loss
+vx xs 0 0.49
 rx xs a 37
 rb vdd b 4.25
 vbp vbs 0 0.82
 rbp vbs vg 50
-xpair1 a vg pair_tail 0 sg13_lv_nmos w=36u l=0.13u ng=18
-xpair2 b vg pair_tail 0 sg13_lv_nmos w=36u l=0.13u ng=18
+xpair1 a vg pair_tail 0 sg13_lv_nmos w=68u l=0.13u ng=8
+xpair2 b vg pair_tail 0 sg13_lv_nmos w=68u l=0.13u ng=8
 vtail pair_tail dac_tail 0
 
-* reference current of about 60 ua at tt into the sink diode
-xrref vdd iref 0 rppd w=1u l=60u
+* reference bias pins through 50 ohm as in the chain
+rb_dac vb_dac vbs_dac 50
+vbs_dac vbs_dac 0 0.6
 
 * code pins, each a unit source scaled to a cmos level through 50 ohm
 venu enu 0 dc 1

@@ -1,20 +1,20 @@
-* notch_tank: series resonance between two 2 nH coils at cap codes 0 and 31
+* notch_tank: series resonance between the two 1.7 nH notch coils at cap codes 0 and 31
 .include ../circuits/coil.sp
 .include ../circuits/notch_dac.sp
 .include ../circuits/notch_ref.sp
 
-* the port stands in for the cascode source: 50 ohm at its dc level, one vgs below the supply
+* the port stands in for the cascode source: 50 ohm at its dc level, which the fixed cascode gate holds near 0.49 v
 vsup vdd 0 {vdd}
-vport emf 0 dc {vdd - 0.62} ac 1
+vport emf 0 dc 0.49 ac 1
 rport emf x 50
 
-xl1 x a coil l=2.0n
+xl1 x a coil l=1.7n
 xdut a b tail vdd 0 en c0 c1 c2 c3 c4 vb_pair notch_tank
-xl2 b vdd coil l=2.0n
+xl2 b vdd coil l=1.7n
 
 * the tail dac and its reference at midscale, bias pins through 50 ohm as in the chain
 xdac tail vdd 0 en d0 d1 d2 d3 d4 d5 iref notch_dac
-xref iref vdd 0 en vb_dac notch_ref
+xref iref vdd 0 en vb_dac vb_pair notch_ref
 rb_pair vb_pair vbs_pair 50
 vbs_pair vbs_pair 0 0.82
 rb_dac vb_dac vbs_dac 50

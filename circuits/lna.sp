@@ -26,7 +26,7 @@ xm2 rfout gcas x vss sg13_lv_nmos w=260u l=0.13u ng=52
 xrcas vb_cas gcas vss rppd w=0.5u l=3.5u
 xccas1 gcas vss cap_cmim w=58u l=58u
 xccas2 gcas vss cap_cmim w=58u l=58u
-* about 200 ohm, carries 3.5 ma past xm2 at tt, so xm1 runs at 6.5 ma while gm2 stays low
+* about 280 ohm, carries 2.5 ma past xm2 at tt, so xm1 runs at 6.5 ma while gm2 stays low
 xrbl vdd x vss rppd w=4u l=3u
 
 * load

@@ -46,8 +46,8 @@ xoffn2 h enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * sum into the dac's sink diode of four units, about two thirds ptat and one third vgs over r at tt
 * the ptat part alone spreads 1.6 to 1 from ff_cold to ss_cold; the mix holds midscale near the pair's need
-xmir3 iref mir vdd vdd sg13_lv_pmos w=32u l=2u ng=5
-xmirc3 iref p vdd vdd sg13_lv_pmos w=39u l=2u ng=5
+xmir3 iref mir vdd vdd sg13_lv_pmos w=30.7u l=2u ng=5
+xmirc3 iref p vdd vdd sg13_lv_pmos w=37.4u l=2u ng=5
 
 * sink diode of four dac units, cascoded by a replica of the pair at the pair's current density
 * and a replica of the steering switch, so that it sits at the tail's level as the sinks do

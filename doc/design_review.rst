@@ -244,3 +244,144 @@ Repairs from the review of the first cut
        539 uA, so the load's resonance moves by about 0.3 %.
      - ``signoff sim`` of a private deck of mixer_iq alone at the four corners (mix).
 
+Review of the notch interface rework
+------------------------------------
+
+The rework of the design notes was reviewed as the plan was, with the specification, the locked
+rows and the changed plan only, by working cases through it and with runs of the project's benches
+and private decks on the extracted chain at commit 678bf91.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The centre bench set its loop counter after the notch-off analysis, so the counter lived in
+       that analysis's plot and vanished at the next one, and every centre row went unmeasured.
+     - serious
+     - The counter is set before any analysis.
+     - ``centre`` bench at every corner.
+   * - R3.2
+     - At ff, 85 C, 1.32 V, a crossing that no locked corner reaches, the working codes are 30, 34
+       and 35, and code 63 at cap code 0 rings with a 10 ns time constant, so the code-63 row
+       would fail there (2 of 4 mismatch samples failed it).
+     - serious
+     - Not fixed. The working code at cap code 0 still falls by about 8 codes from 1.08 to
+       1.32 V at ff and 85 C, from the reference's supply sensitivity (5 %) and the bleed that
+       ties the cascode source to vdd. Listed with the crossings.
+     - Listed in signoff/pending (``ring63_fast_hot``).
+   * - R3.3
+     - The replica cascode of the sink diode runs in triode at tt and ff, so the diode's drain
+       sits 40 to 210 mV below the tail, and the sink-to-diode ratio runs from 1.03 (ss_cold) to
+       1.17 (ff, 85 C, 1.32 V).
+     - serious
+     - The design notes now describe what the replica does. It is kept because it narrows the
+       ratio's spread against a plain diode.
+     - ``dac`` and ``trim`` benches at every corner.
+   * - R3.4
+     - The a-side pair device was 36 mV from triode at ss_hot, code 32, and in triode at ff,
+       85 C, 1.08 V.
+     - serious
+     - vb_cas raised from 1.08 to 1.2 V. The margin at ss_hot is now 121 mV at code 32 and
+       132 mV at code 63, and 166 and 173 mV at ss_cold.
+     - An operating point of the extracted chain at ss_hot and ss_cold (review deck rop).
+   * - R3.5
+     - With en high and vb_pair at zero, the replica is off, iref rises to vdd and the DAC's
+       dump side draws up to 80 mA at ff_cold.
+     - minor
+     - Not changed. en must be raised after vb_pair is present, as the startup bench does, and
+       with en low the DAC and its reference are held off. The README's pin table says so.
+     - ``startup`` bench (en rises 1 us after the biases).
+   * - R3.6
+     - The noise row holds cap code 16, whose centre is 5.24 GHz at ss_hot. With the notch on a
+       5.15 GHz blocker (cap code 18 at its working code) the noise figure was 4.94 dB, 0.06 dB
+       from the limit, with vb_cas at 1.08 V.
+     - minor
+     - Recorded. Raising vb_cas to 1.2 V lowered the noise figure at cap code 16 from 4.54 to
+       4.31 dB at ss_hot. The case at cap code 18 was not rerun.
+     - Not covered by a row.
+   * - R3.7
+     - The threshold budget used Re(Z_x) of 12 to 15 ohm, where 11.4 to 13.9 ohm was measured,
+       and put the threshold at 1.45 where 1.39 follows.
+     - minor
+     - The budget in the design notes uses the measured figures and the measured growth of the
+       pair's conductance with tail current.
+     - ``ring63`` bench at every corner.
+   * - R3.8
+     - The CPU estimate of a CI run was not updated for the code-63 row, the ff_cold mismatch
+       trim and the crossing trims.
+     - minor
+     - The CI run's wall time and CPU time are recorded in the README.
+     - The README's record of the CI run.
+   * - R3.9
+     - Documents that disagreed with the circuits: the bleed (about 280 ohm, not 200), the tail
+       current (1.2 mA), the README's diagram and pending list. The sink diode sits outside the
+       drawn array, so its match to the sinks is neither drawn nor extracted.
+     - minor
+     - Documents corrected. The diode stays in the reference block, because its mismatch to the
+       sinks only scales every code alike and moves the working code, which the trim absorbs.
+     - README, design notes, signoff/pending.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest benches were run once outside CI, on the extracted chain at commit 0206711
+with vb_cas at 1.08 V, at four crossings that no locked corner reaches, with
+``signoff sim build/private/crossings.toml ac noise dac startup centre trim ring63 --corner C``
+and a private configuration that includes signoff/gienotch.toml and adds the corners. Every
+figure met its row, except the noise bench at ff, -20 C, 1.32 V with slow passives, whose post
+refused the run because ngspice returned a not-a-number for the replica cascode's integrated
+noise (the replica sits at zero drain voltage there). The noise figure computed from the same
+run's spectrum was 3.31 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - Worst S11 (dB)
+     - NF (dB)
+     - Centre range (GHz)
+     - Working codes
+     - Least depth (dB)
+     - Code-63 settle (ns)
+   * - ss, -20 C, 1.08 V, fast passives
+     - 18.0
+     - -9.5
+     - 2.96
+     - 5.059 to 6.338
+     - 30, 35, 36
+     - 34.4
+     - 6.7
+   * - ss, 85 C, 1.08 V, fast passives
+     - 17.1
+     - -8.8
+     - 3.85
+     - 5.065 to 6.341
+     - 33, 39, 41
+     - 38.0
+     - 4.8
+   * - ff, -20 C, 1.32 V, slow passives
+     - 18.7
+     - -11.2
+     - 3.31 (post refused)
+     - 4.693 to 6.115
+     - 37, 43, 46
+     - 34.0
+     - 3.4
+   * - ff, 85 C, 1.08 V, fast passives
+     - 17.8
+     - -9.7
+     - 3.53
+     - 5.056 to 6.344
+     - 38, 43, 45
+     - 32.5
+     - 5.2
+
+The DAC's smallest step was 0.92 to 0.93 LSB and its span 2.82 to 2.84 at all four, and the tail
+came back to its operating point 10 us after power-up at all four.

@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 UNIT_CAP_W = 2.7
 UNIT_CAP_L = 2.7
 UNIT_SWITCH_W = 3.6
-UNIT_SWITCH_NG = 1
+UNIT_SWITCH_NG = 2
 BASE_CAP_W = 6.0
 BASE_CAP_L = 6.0
 BASE_SWITCH_W = 14.4

@@ -16,12 +16,12 @@ production tester finds the notch with a test tone and trims the pair's tail cur
                        |
   mixer_iq  <----+-----+ rfout
   buffer    <----+     |
-  (bufout, 50 ohm)     M2  gate at vdd
+  (bufout, 50 ohm)     M2  gate at vb_cas (1.2 V, fixed)
                        |
                        x --- L1 --- a --+-- cap bank: base cell, 1 2 4 8 16 units --+-- b --- L2 --- vdd
                        |                +-- cross-coupled pair, cmim-coupled gates -+
   rfin -- Cac -- Lg -- M1                             |
-   |                   |                            tail --- notch_dac (6 bits)
+   |                   |                            tail --- notch_dac (6 bits) --- notch_ref
   pad                  Ls
                        |
                       vss
@@ -31,6 +31,47 @@ The notch follows the current-mode notch at the cascode source of A. Vallese, "A
 of a Notch Filter for the Rejection of Interference in UWB Systems and its Application to a 0.13-um
 CMOS Receiver Front-End" (doctoral thesis, University of Padova, 2008), sections 3.1 to 3.3, reduced
 to one series resonance.
+
+L1 and L2 are 1.7 nH lumped coils with a Q of 5. The bank holds a base cell closed by en and five
+binary bits of unit cells, each a cmim, an NMOS switch and a cmim, with rppd pull-downs on the
+inner nodes. The pair's gates are coupled through cmim and biased through rppd from vb_pair. Its
+tail is a 6-bit current-steering DAC of 32 fixed and 63 switched unit sinks, mirrored from a sink
+diode in the reference block. The reference sums a PTAT current and a VGS-over-rppd current, and
+its sink diode is cascoded by a replica of the pair device, so that it sits at the tail's level as
+the sinks do. The cascode's gate has its own pin, so that the cascode source, and with it the
+notch's headroom, does not follow vdd.
+
+The core, notch_tank and notch_dac, is drawn with klayout.db scripts on the kit's PCells
+(layout/), checked for DRC and LVS, and simulated from its capacitance extraction in every row of
+the chain. Everything else stays schematic, with estimated wire loads and junction areas.
+
+| Block | Drawn | Contents |
+|---|---|---|
+| coil | no | lumped coil, Q of 5 from 3 to 6.5 GHz |
+| lna | no | input match, M1 and M2, bleed, load, cascode gate filter, bias replica |
+| notch_tank | yes | bank, switches, bit gating, cross-coupled pair, coupling cmim, gate bias |
+| notch_dac | yes | 95 unit sinks in a common-centroid array with dummies, steering switches, bit drivers |
+| notch_ref | no | PTAT and VGS-over-rppd reference, start-up, cascoded sink diode |
+| notch | no | L1, L2, tank, DAC, reference, decoupling of the notch return |
+| buffer | no | source follower into the 50 ohm test pad |
+| mixer_iq | no | load only: the RF transconductors of the I and Q mixers |
+| gienotch | no | top: lna, notch, buffer |
+
+| Pin | Level | Use |
+|---|---|---|
+| rfin | 50 ohm source | RF input |
+| rfout | | to the mixer gates |
+| bufout | 50 ohm load | test buffer output |
+| vdd | 1.2 V (1.08 to 1.32 V) | LNA and notch supply |
+| vddb | as vdd | buffer supply, not counted in the IP's power |
+| en | CMOS | notch on when high, raised after the bias pins are present |
+| c0 to c4 | CMOS | cap code, a higher code lowers the notch |
+| d0 to d5 | CMOS | DAC code, 0.5 to 1.5 times the nominal tail current |
+| vb_lna | 1.2 V through 50 ohm | M1 bias replica |
+| vb_cas | 1.2 V through 50 ohm | cascode gate, above vdd at the lowest supply |
+| vb_pair | 0.82 V through 50 ohm | pair gates |
+| vb_dac | 0.6 V through 50 ohm | reference start-up |
+| vb_buf | 1.0 V through 50 ohm | buffer sink |
 
 ## Results
 

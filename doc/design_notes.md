@@ -178,24 +178,49 @@ the table still used the 317 K source of the first cut and read about 0.2 dB hig
 
 The kept design has 1.7 nH coils, a 68 um pair with 11 um coupling cmim, unit cells of two
 2.7 um cmim and a 3.6 um switch, and a base cell of 6 um cmim. The cascode device is 260 um wide
-with its gate on the new pin vb_cas (1.08 V through 50 ohm, then about 2 kohm and 10 pF on chip),
-and the bleed is about 200 ohm. The cascode source then sits near 0.47 V at ss_hot and no longer
-follows vdd. The DAC sinks are 32 um by 1 um, and the sink diode moved into the reference block,
-where a replica of the pair device biased from vb_pair and a replica steering switch hold its drain
-at the tail's level, as the sinks are held.
+with its gate on the new pin vb_cas (1.2 V through 50 ohm, then about 2 kohm and 10 pF on chip),
+and the bleed is about 280 ohm. The DAC sinks are 32 um by 1 um, and the sink diode moved into the
+reference block, cascoded by a replica of the pair device biased from vb_pair and a replica
+steering switch.
+
+The cascode gate first sat at 1.08 V, equal to the lowest supply. The review of the rework found
+the a-side pair device still 36 mV from triode at ss_hot, because the wider pair's lower VGS had
+raised the tail. At 1.2 V the cascode source sits near 0.55 V at every corner and the margin is
+121 mV at code 32 and 132 mV at code 63 at ss_hot (166 and 173 mV at ss_cold), from an operating
+point of the extracted chain. The gate then sits 0.12 V above vdd at the lowest supply, which the
+thin-oxide devices take without stress. The noise figure at ss_hot fell from 4.54 to 4.31 dB with
+the change, because M1 gained drain headroom.
+With less loss from the a-side device the pair needed less current at every corner, and code 63
+at cap code 0 no longer settled at ff_cold (working code 31). The reference's two output mirrors
+were narrowed by 4 %, which puts the working codes at ff_cold back at 33, 36 and 36 and those at
+ss_hot at 37, 48 and 53, and code 63 at cap code 0 settles in 10.9 ns at ff_cold (trim and ring63
+runs on the extracted chain).
+
+The replica cascode does not hold the diode's drain at the tail's level, as first planned. The
+diode's gate, which is the cascode's drain, sits below the tail at tt and ff, so the replica runs
+in triode and drops the diode's drain 40 to 210 mV below the tail. The sink-to-diode ratio at code
+32 then runs from 1.03 at ss_cold to 1.11 at ff_cold and 1.17 at ff, 85 C, 1.32 V (review run).
+It is kept because it still narrows the ratio's spread over corners: in schematic runs of working
+copies the ratio relative to tt ran from 0.88 at ss_cold to 1.04 at ff_cold with a plain diode,
+and from 0.95 to 1.03 with the replica. Note that en must be raised after vb_pair is present,
+because with en high and vb_pair at zero the replica is off, iref rises to vdd and the dump side
+of the DAC draws up to 80 mA. With en low the DAC and the reference are held off.
 
 The budget that follows, at the 1.7 nH design point, is checked by the benches named in the
-review table.
+review table. The threshold is from the coil loss at 6.4 GHz (25.9 ohm for the two coils) and the
+measured Re(Z_x). The pair's conductance grows about as the 0.72 power of the tail current, which
+a ring at code 63 measured at ff, 85 C, 1.32 V shows, so code 63 stays stable while the working
+code is 30 or more at the highest cap code centre.
 
 | Figure | Budget |
 |---|---|
-| Loop loss R_loss at 5.5 GHz | about 27 ohm (coils 23 ohm, switches and pair output 4 ohm) |
-| Re(Z_x), 5 to 6.5 GHz | 12 to 15 ohm |
-| Oscillation threshold, G over G_need | about 1.45 at 6.4 GHz, higher toward 5 GHz |
-| Working codes over corners | 33 to 55, so that code 63 stays below 1.45 times the need and code + 8 exists |
-| Tail current at midscale | about 1.1 mA at tt |
+| Loop loss R_loss at 6.4 GHz | about 29 ohm (coils 25.9 ohm, switches and pair output 3.5 ohm) |
+| Re(Z_x), 5 to 6.5 GHz | 11.4 to 13.9 ohm over corners |
+| Oscillation threshold, G over G_need | about 1.39 at 6.4 GHz, higher toward 5 GHz |
+| Working codes over corners | 30 to 55, so that code 63 stays below the threshold and code + 8 exists |
+| Tail current at midscale | about 1.2 mA at tt |
 | Pair and sink margin to triode at ss_hot | at least 60 mV at code 32 and code 63 |
-| NF at ss_hot, cap code 16 | 4.5 dB against 5.0 dB |
+| NF at ss_hot, cap code 16 | 4.3 dB against 5.0 dB |
 
 Extraction lowered the centres by about 10 %, because each unit cell's two inner nodes carry about
 1 fF to the substrate and its open switch about 0.5 fF across. The base cell was cut from 9.7 um to
