@@ -26,11 +26,11 @@ xsten st en vss vss sg13_lv_nmos w=1u l=0.13u
 * its vgs rises at ss and falls at ff, which cancels most of rppd's corner spread
 xvgs1 h g vss vss sg13_lv_nmos w=2u l=1u
 xrc g vss vss rppd w=0.5u l=80u
-* wide, so h stays low enough for xpc2 at 1.08 v and -20 c
-xvgs2 p h g vss sg13_lv_nmos w=40u l=0.5u ng=8
-* wide for a low vdsat, since xpc2 gets only about 0.2 v at ss_cold
-xpc1 p p vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xpc2 h p vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+* wide, so h stays low enough for xpc2 at 1.08 v and -20 c and its own drain keeps 50 mv of margin there
+xvgs2 p h g vss sg13_lv_nmos w=80u l=0.5u ng=16
+* wide for a low vsg, which lifts p and leaves xvgs2 its drain headroom at 1.08 v and -20 c
+xpc1 p p vdd vdd sg13_lv_pmos w=96u l=2u ng=12
+xpc2 h p vdd vdd sg13_lv_pmos w=96u l=2u ng=12
 
 * own start-up, because this loop can rest dead while the ptat loop runs
 xkick2up kick2 vss vb_dac vb_dac sg13_lv_pmos w=0.5u l=4u
@@ -47,7 +47,7 @@ xoffn2 h enb vss vss sg13_lv_nmos w=1u l=0.13u
 * sum into the dac's sink diode of four units, about two thirds ptat and one third vgs over r at tt
 * the ptat part alone spreads 1.6 to 1 from ff_cold to ss_cold; the mix holds midscale near the pair's need
 xmir3 iref mir vdd vdd sg13_lv_pmos w=30.7u l=2u ng=5
-xmirc3 iref p vdd vdd sg13_lv_pmos w=37.4u l=2u ng=5
+xmirc3 iref p vdd vdd sg13_lv_pmos w=224.4u l=2u ng=30
 
 * sink diode of four dac units, cascoded by a replica of the pair at the pair's current density
 * and a replica of the steering switch, so that it sits at the tail's level as the sinks do

@@ -244,3 +244,12 @@ device and its mirror image at 0.5 V both read 82.3 uA in an ngspice op run at t
 search now takes an NMOS with either end on the tail and sums ids alike. A device that conducted
 backwards into the tail would still read positive, which the DAC's switches cannot do in DC because
 their far end leads only into a sink.
+
+## Reference loop device in triode at ss_cold
+
+The VGS-over-rppd loop of the reference had xvgs2 59 mV inside triode at ss_cold and 27 mV at
+ss_hot, because the PMOS diode above it took about 0.55 V of the 1.08 V supply. Its PMOS pair was
+widened from 16 um to 96 um and xvgs2 from 40 um to 80 um, with the output mirror scaled alike, so
+the loop's current is unchanged. xvgs2 now keeps 57 mV at ss_cold and 113 mV at ss_hot, and the
+reference's output moved by 0.5 % at every corner (operating points of the chain at the four
+corners).
