@@ -253,3 +253,27 @@ widened from 16 um to 96 um and xvgs2 from 40 um to 80 um, with the output mirro
 the loop's current is unchanged. xvgs2 now keeps 57 mV at ss_cold and 113 mV at ss_hot, and the
 reference's output moved by 0.5 % at every corner (operating points of the chain at the four
 corners).
+
+## Headroom at the slow corners
+
+The table gives each device's drain-source voltage less its saturation voltage, in mV, from
+operating points of the extracted chain at commit a634a3c (private deck optable, cap code 16, DAC
+codes 48 and 63, which bracket the working codes at both corners). The pair and the DAC are read
+on one extracted finger each (a-side pair X65, b-side pair X62, a unit sink X3). The steering
+switches and the replica switch conduct with their gates at a full logic level, so they sit in
+triode by design, as does the replica cascode of the sink diode (see the notch interface rework).
+
+| Device | ss_cold, code 48 | ss_cold, code 63 | ss_hot, code 48 | ss_hot, code 63 |
+|---|---|---|---|---|
+| LNA M1 | 359 | 357 | 357 | 355 |
+| LNA M2 (cascode) | 365 | 365 | 296 | 296 |
+| buffer follower | 561 | 562 | 508 | 509 |
+| buffer sink | 99 | 98 | 92 | 92 |
+| pair, a side | 169 | 172 | 126 | 131 |
+| pair, b side | 720 | 724 | 650 | 656 |
+| DAC unit sink | 109 | 100 | 99 | 88 |
+| reference xref2 | 334 | 334 | 251 | 251 |
+| reference xvgs2 | 56 | 56 | 113 | 113 |
+| reference PMOS mirror xmir1, xmir2 | 425, 681 | 425, 681 | 377, 683 | 377, 683 |
+| reference PMOS pair xpc1, xpc2 | 352, 140 | 352, 140 | 253, 236 | 253, 236 |
+| reference outputs xmir3, xmirc3 | 589, 671 | 589, 671 | 573, 700 | 573, 700 |
