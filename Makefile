@@ -13,7 +13,7 @@ setup:
 # trim one die at typical and reject the blocker, then list each trimmed cap code
 # --at holds the crossing rows of trim at typical too, so each bench runs once
 RUN := build/run
-run: setup
+run: setup layout
 	signoff sim $(CONFIG) trim tones --corner tt --samples 0 --at temp=27 --at vdd=1.2 --out $(RUN); \
 	status=$$?; \
 	grep -h '^|' $(RUN)/spec/trim/*/command.log $(RUN)/spec/tones/*/command.log || status=1; \

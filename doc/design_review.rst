@@ -233,8 +233,11 @@ Repairs from the review of the first cut
      - The supply was ideal, and the notch's steered current returned through the load's own
        supply node.
      - serious if the depth falls
-     - See the bondwire run under the review of the rework below.
-     - A one-off trim run with 1 nH and 0.3 ohm in every supply, recorded below.
+     - None needed. With 1 nH and 0.3 ohm in series with each supply source, the trim at tt
+       found working codes 40, 49 and 55 (32, 38 and 40 without), a least depth of 32.5 dB, and
+       the tones bench 30.9 dB of rejection, so the notch return keeps its shared supply node.
+     - A one-off ``signoff sim`` of trim and tones at tt on a copy of the chain with the
+       bondwires added, circuits of commit 8dea608.
    * - V12
      - The mixer transconductors take a fixed VGS, so their current spreads 3.1 to 1 over the
        corners.

@@ -126,35 +126,41 @@ open rows of signoff/pending, and the figures it printed agree with the table ab
 
 ## Set-up and use
 
-On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, two
-commands do all the set-up:
+On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in
+`$PYTHON_EXE`) and the `signoff` command, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the Python packages, trims the chain with the tester procedure at typical and measures the blocker rejection (`signoff sim` of the trim and tones benches) |
-| `make check` | installs the Python packages, runs the Python tests, then `signoff run signoff/gienotch.toml` whole, and prints signoff/pending |
+| `make run` | installs the Python packages, builds the drawn core, trims one die at typical with the tester procedure and measures the blocker rejection, then prints a table of centre, working code, depth and rejection for each trimmed cap code |
+| `make check` | installs the Python packages, runs the Python tests, builds the drawn core, then runs `signoff run` whole on signoff/notch_tank.toml, signoff/notch_dac.toml and signoff/gienotch.toml, and prints signoff/pending |
 
-`make desense` runs the desense bench at typical, and `make sweep` (with `CORNER=ss_hot`, for
-example) runs the tester procedure over all 32 cap codes on transistors and lists the misses.
-`.ci/run` installs what it needs and runs `make check`.
+`make layout` builds the GDS of the drawn core into build/. `make desense` runs the desense bench
+at typical, and `make sweep` (with `CORNER=ss_hot`, for example) runs the tester procedure over
+all 32 cap codes on transistors and lists the misses. Both use benches/targets.toml, which adds
+these long runs to the chain's configuration and which CI leaves out. `.ci/run` installs what it
+needs and runs `make check`.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine, with the
-configuration signoff/gienotch.toml, which includes the locked rows of signoff/gienotch.limits.toml.
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-list signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
+The project is judged by `signoff`, the sign-off command installed on the machine. The chain's
+rows are in signoff/gienotch.toml, which includes the locked rows of signoff/gienotch.limits.toml,
+and each drawn block has a configuration of its own (signoff/notch_tank.toml,
+signoff/notch_dac.toml) with its DRC, LVS, extraction and one row of the block alone. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list
+signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file: coil, lna, notch_tank, notch_dac, notch, buffer, mixer_iq and the top gienotch |
+| circuits/ | one block a file: coil, lna, notch_tank, notch_dac, notch_ref, notch, buffer, mixer_iq and the top gienotch |
+| layout/ | the klayout.db scripts of notch_tank and notch_dac, and the PNG renderer |
 | benches/ | ngspice decks; chain.sp holds the chain with its loads, supplies, bias sources and code pins |
 | gienotch/ | the tester procedure, the transistor reader, the measurements and the command benches |
-| tests/ | Python tests; tests/cases/ holds the test circuits and data the project wrote |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | Python tests; tests/cases/ holds the test circuits and data the project wrote, tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes and the layout pictures |
 
 Tools used: ngspice 45 (with its shared library for the transistor reader), the IHP SG13G2 kit,
-`signoff`, Python 3 with numpy and pytest.
+KLayout's Python module, `signoff` (with Magic and netgen for extraction and LVS), Python 3 with
+numpy and pytest.
