@@ -277,3 +277,20 @@ triode by design, as does the replica cascode of the sink diode (see the notch i
 | reference PMOS mirror xmir1, xmir2 | 425, 681 | 425, 681 | 377, 683 | 377, 683 |
 | reference PMOS pair xpc1, xpc2 | 352, 140 | 352, 140 | 253, 236 | 253, 236 |
 | reference outputs xmir3, xmirc3 | 589, 671 | 589, 671 | 573, 700 | 573, 700 |
+
+## Blocker rejection against blocker level
+
+The tones bench's procedure was repeated at five blocker levels on one die, cap code 16 at its
+working code, with the 4 GHz tone at -40 dBm (a private command bench on the extracted chain,
+circuits of commit 8dea608). The first cut's figures come from the review of the first cut.
+
+| Blocker (dBm) | -45 | -40 | -35 | -30 | -25 |
+|---|---|---|---|---|---|
+| tt, reworked (dB) | 33.7 | 33.7 | 33.4 | 30.7 | 23.5 |
+| ff_cold, reworked (dB) | 34.8 | 35.0 | 35.1 | 31.1 | 22.6 |
+| tt, first cut (dB) | 39.4 | 39.9 | 37.1 | 28.0 | 19.4 |
+| ff_cold, first cut (dB) | 29.8 | 29.1 | 27.1 | 22.6 | 16.7 |
+
+The reworked notch holds its small-signal rejection up to -35 dBm and keeps 30.7 dB at the
+specification's -30 dBm. The pair still compresses above that, because the steered blocker current
+swings the bank by a few hundred millivolts against the pair's overdrive.
