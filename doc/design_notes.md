@@ -292,5 +292,4 @@ circuits of commit 8dea608). The first cut's figures come from the review of the
 | ff_cold, first cut (dB) | 29.8 | 29.1 | 27.1 | 22.6 | 16.7 |
 
 The reworked notch holds its small-signal rejection up to -35 dBm and keeps 30.7 dB at the
-specification's -30 dBm. The pair still compresses above that, because the steered blocker current
-swings the bank by a few hundred millivolts against the pair's overdrive.
+specification's -30 dBm. Above that level the pair's conductance compresses, as in the first cut.
