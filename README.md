@@ -118,7 +118,9 @@ a smallest step of 0.92 LSB, each at all four corners. Both layouts are pictured
 
 The run ended SIGNOFF PASS for notch_tank and notch_dac. For gienotch it failed on one item, a
 pending row for the desense stretch row under which nothing failed, which has since been removed
-from signoff/pending. The desense row is a make target (`make desense`) and is not run in CI. The
+from signoff/pending. The desense row is a make target (`make desense`) and is not run in CI. A run
+of it at tt on the same circuits (`signoff sim benches/targets.toml desense`, 873 s of CPU) gave an
+improvement of 1.76 dB against the stretch goal of 8 dB, which is missed and gates nothing. The
 model rows stay open, because the model is not built yet. The gienotch spec check took 955 s of
 wall time, and the whole run 1,062 s (17.7 minutes) on 8 cores. Its CPU time was not printed,
 because the run stopped at the failing configuration before its last line.

@@ -293,3 +293,13 @@ circuits of commit 8dea608). The first cut's figures come from the review of the
 
 The reworked notch holds its small-signal rejection up to -35 dBm and keeps 30.7 dB at the
 specification's -30 dBm. Above that level the pair's conductance compresses, as in the first cut.
+
+## How far extraction moved the notch
+
+At tt, on the final circuits, the schematic chain (`signoff sim` of trim and centre with
+`--schematic`) put cap code 16 at 5.845 GHz and cap code 31 at 5.130 GHz, with working codes 31
+and 32, and cap codes 0 to 3 lay above the 6.8 GHz end of the sweep. With the core extracted (the
+CI run of commit 3d1c03f) cap code 16 sits at 5.413 GHz and cap code 31 at 4.899 GHz, 7.4 % and
+4.5 % lower, with working codes 41 and 43. The extracted core also needs about a sixth more tail
+current. Its cause was not isolated. The bank was sized on the extracted netlist, so the schematic
+alone no longer covers the band.
