@@ -333,14 +333,16 @@ and private decks on the extracted chain at commit 678bf91.
 Crossings of the specification's ranges
 ---------------------------------------
 
-Each block's shortest benches were run once outside CI, on the extracted chain at commit 0206711
-with vb_cas at 1.08 V, at four crossings that no locked corner reaches, with
+Each block's shortest benches were run once outside CI, on the extracted chain with the circuits
+of commit 839cee5, at four crossings that no locked corner reaches, with
 ``signoff sim build/private/crossings.toml ac noise dac startup centre trim ring63 --corner C``
 and a private configuration that includes signoff/gienotch.toml and adds the corners. Every
-figure met its row, except the noise bench at ff, -20 C, 1.32 V with slow passives, whose post
-refused the run because ngspice returned a not-a-number for the replica cascode's integrated
-noise (the replica sits at zero drain voltage there). The noise figure computed from the same
-run's spectrum was 3.31 dB.
+figure met its row. The fast-passive crossings leave the least margin on the lowest centre
+(50 to 58 MHz under 5.15 GHz). A first run of the same benches on the circuits of commit 0206711,
+with the cascode gate at 1.08 V, also met every row, except that the noise bench at ff, -20 C,
+1.32 V with slow passives refused its run, because ngspice returned a not-a-number for the
+replica cascode's integrated noise; that run's spectrum gave 3.31 dB. The run below had no such
+value.
 
 .. list-table::
    :header-rows: 1
@@ -354,37 +356,39 @@ run's spectrum was 3.31 dB.
      - Least depth (dB)
      - Code-63 settle (ns)
    * - ss, -20 C, 1.08 V, fast passives
-     - 18.0
-     - -9.5
-     - 2.96
-     - 5.059 to 6.338
+     - 18.4
+     - -9.1
+     - 2.80
+     - 5.093 to 6.410
      - 30, 35, 36
-     - 34.4
-     - 6.7
+     - 39.7
+     - 13.1
    * - ss, 85 C, 1.08 V, fast passives
-     - 17.1
-     - -8.8
-     - 3.85
-     - 5.065 to 6.341
-     - 33, 39, 41
+     - 17.4
+     - -8.7
+     - 3.68
+     - 5.100 to 6.419
+     - 32, 38, 40
      - 38.0
-     - 4.8
+     - 7.3
    * - ff, -20 C, 1.32 V, slow passives
-     - 18.7
-     - -11.2
-     - 3.31 (post refused)
-     - 4.693 to 6.115
+     - 19.1
+     - -10.8
+     - 3.12
+     - 4.720 to 6.179
      - 37, 43, 46
-     - 34.0
-     - 3.4
+     - 33.0
+     - 3.8
    * - ff, 85 C, 1.08 V, fast passives
      - 17.8
-     - -9.7
-     - 3.53
-     - 5.056 to 6.344
-     - 38, 43, 45
-     - 32.5
-     - 5.2
+     - -9.9
+     - 3.41
+     - 5.092 to 6.417
+     - 34, 39, 41
+     - 36.0
+     - 13.9
 
 The DAC's smallest step was 0.92 to 0.93 LSB and its span 2.82 to 2.84 at all four, and the tail
-came back to its operating point 10 us after power-up at all four.
+came back to its operating point 10 us after power-up at all four. The fifth crossing, ff at
+85 C and 1.32 V, is held by the project rows depth_fast_hot and trim_codes_fast_hot, and its
+code-63 ring is listed in signoff/pending (R3.2).
