@@ -1,7 +1,9 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("PDK_ROOT is not set, so the kit's PCells cannot be found")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402

@@ -10,7 +10,9 @@ import zlib
 
 import klayout.lay as lay
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("PDK_ROOT is not set, so the kit's layer properties cannot be found")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 PROPERTIES = os.path.join(KIT, "tech", "sg13g2.lyp")
 
 # text and marker layers clutter a small picture
