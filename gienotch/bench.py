@@ -35,7 +35,7 @@ TONE_STOP = 7e-9
 TONE_WINDOW = (4e-9, 7e-9)
 TONE_STEP = 2e-12
 
-# desense steps coarser than tones, because its bisection runs eighteen transients
+# desense steps coarser than tones, because its two bisections run twenty transients
 DESENSE_HZ = 5.5e9
 DESENSE_TONE_DBM = -50
 DESENSE_RANGE_DBM = (-45.0, 0.0)
