@@ -76,8 +76,8 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit e794e2f with an empty
-HOME, on 8 cores. The circuits, benches and sign-off configurations have not changed since that
-commit. In every row the core (notch_tank and notch_dac) is simulated from its capacitance
+HOME, on 8 cores. Later runs on clean clones of commits 3d1c03f and 839cee5, whose circuits,
+benches and sign-off configurations are those of e794e2f, gave the same figures. In every row the core (notch_tank and notch_dac) is simulated from its capacitance
 extraction, and the other blocks from their schematics with estimated wire loads. signoff labels
 such runs "on the schematic" because not every block is drawn. Corners are those of the
 specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
@@ -117,13 +117,16 @@ zero DRC errors, an LVS match and a tuning ratio of 1.27 between its series reso
 a smallest step of 0.92 LSB, each at all four corners. Both layouts are pictured in doc/.
 
 The run ended SIGNOFF PASS for notch_tank and notch_dac. For gienotch it failed on one item, a
-pending row for the desense stretch row under which nothing failed, which has since been removed
-from signoff/pending. The desense row is a make target (`make desense`) and is not run in CI. A run
+pending row for the desense stretch row under which nothing failed, which was then removed from
+signoff/pending, and the runs on 3d1c03f and 839cee5 ended SIGNOFF OPEN for gienotch with only the
+model rows open. The desense row is a make target (`make desense`) and is not run in CI. A run
 of it at tt on the same circuits (`signoff sim benches/targets.toml desense`, 873 s of CPU) gave an
 improvement of 1.76 dB against the stretch goal of 8 dB, which is missed and gates nothing. The
 model rows stay open, because the model is not built yet. The gienotch spec check took 955 s of
-wall time, and the whole run 1,062 s (17.7 minutes) on 8 cores. Its CPU time was not printed,
-because the run stopped at the failing configuration before its last line.
+wall time, and the whole run 1,062 s (17.7 minutes) on 8 cores. The run on 839cee5 took 1,035 s
+of wall time on 8 cores, with another simulation sharing the machine for its first minutes, and
+121 minutes of CPU time (119.8 user, 1.2 system), which puts a run on a 2-core machine near one
+hour.
 
 ## Set-up and use
 
