@@ -77,9 +77,11 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit e794e2f with an empty
 HOME, on 8 cores. Later runs on clean clones of commits 3d1c03f and 839cee5, whose circuits,
-benches and sign-off configurations are those of e794e2f, gave the same figures. In every row the core (notch_tank and notch_dac) is simulated from its capacitance
-extraction, and the other blocks from their schematics with estimated wire loads. signoff labels
-such runs "on the schematic" because not every block is drawn. Corners are those of the
+benches and sign-off configurations are those of e794e2f, gave the same figures. In every row the
+core (notch_tank and notch_dac) is simulated from its capacitance extraction by Magic, and the other
+blocks from their schematics with estimated wire loads. signoff's table labels these rows "met on
+the schematic", while its notes name the five blocks simulated from their SPICE netlists and each
+run's cells file holds the core as extracted. Corners are those of the
 specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -20 C), with the matching resistor and capacitor corners. In-band rows run at cap code 16,
 DAC midscale and en high. No figure comes from a model.
