@@ -5,7 +5,9 @@ CONFIGS := signoff/notch_tank.toml signoff/notch_dac.toml $(CONFIG)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := notch_tank notch_dac
 
-.PHONY: setup run check test layout signoff desense sweep
+CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: setup run check test layout signoff desense sweep datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,6 +42,18 @@ check: test signoff
 desense: setup layout
 	signoff sim benches/targets.toml desense --corner tt --samples 0
 
-# the tester procedure over all 32 cap codes on transistors, misses listed
-sweep: setup layout
-	signoff sim benches/targets.toml sweep --corner $(or $(CORNER),tt) --samples 0
+# the tester procedure over all 32 cap codes on transistors at every corner, misses listed; make -j4 runs the corners at once
+sweep: $(CORNERS:%=sweep-%)
+
+sweep-%: setup layout
+	signoff sim benches/targets.toml sweep --corner $* --samples 0 --out build/sweep/$*
+
+# the datasheet's runs and plots; the transistor centres come from make sweep
+datasheet: $(CORNERS:%=datasheet-model-%) datasheet-curves
+	$(PYTHON) -m gienotch.plots build doc
+
+datasheet-model-%: setup layout
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/datasheet/model_$*
+
+datasheet-curves: setup layout
+	signoff sim benches/targets.toml curves --corner tt --samples 0 --out build/datasheet/curves

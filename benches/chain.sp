@@ -3,12 +3,7 @@
 .include ../circuits/gienotch.sp
 
 * bias pin levels, each through 50 ohm
-.param vb_lna_v=1.2
-.param vb_cas_v=1.2
-.param vb_pair_v=0.82
-.param vb_dac_v=0.6
-.param vb_buf_v=1.0
-.param vb_mix_v=0.65
+.include levels.sp
 
 xdut rfin rfout bufout vdd vddb 0 en c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 vb_lna vb_cas vb_pair vb_dac vb_buf gienotch
 

@@ -4,7 +4,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import measure, procedure, spice
+import numpy as np
+
+from . import blocks, measure, model, procedure, spice
 from .measure import MeasureError
 from .procedure import TraceError
 from .spice import SimulationError
@@ -301,7 +303,221 @@ def run_sweep():
     finish(reader)
 
 
-BENCHES = {"trim": run_trim, "ring": run_ring, "tones": run_tones, "desense": run_desense, "sweep": run_sweep}
+MODEL_CODES = (0, 16, 31)
+
+
+def chain_centres(codes=MODEL_CODES):
+    """Midscale centres of the extracted chain from one notch-off trace and one notch-on trace per cap code."""
+    reader = open_reader("model_chain")
+    off = reader.sweep(codes[0], procedure.MIDSCALE, False, procedure.SWEEP)
+    centres = {}
+    for code in codes:
+        on = reader.sweep(code, procedure.MIDSCALE, True, procedure.SWEEP)
+        centres[code], reason = procedure.find_centre(procedure.SWEEP, on, off)
+        if centres[code] is None:
+            raise TraceError(f"the chain has no centre at cap code {code}: {reason}")
+    working = {code: procedure.search_working_code(reader, code, centres[code])[0] for code in codes}
+    finish(reader)
+    return centres, working
+
+
+def fast_gap(full, quick):
+    """Working-code gap of the two modes; one mode finding a code that the other misses counts as the whole DAC."""
+    if full.found and quick.found:
+        return abs(quick.working_code - full.working_code)
+    return 0 if full.found == quick.found else len(procedure.DAC_CODES)
+
+
+def model_table(prediction, fast):
+    lines = [
+        "| Cap code | Centre (GHz) | Working code | Depth (dB) | Readings | Fast working code | Fast readings |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for trim, (quick, readings, quick_readings) in zip(prediction.trims, fast):
+        cells = [str(trim.cap_code), "none", "none", "none", str(readings), "none", str(quick_readings)]
+        if trim.centre is not None:
+            cells[1] = f"{trim.centre / 1e9:.4f}"
+        if trim.found:
+            cells[2:4] = [str(trim.working_code), f"{trim.depth_db:.1f}"]
+        if quick.found:
+            cells[5] = str(quick.working_code)
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def write_predictions(path, prediction):
+    lines = ["cap_code,dac_code,centre_hz,depth_db,output"]
+    for cap_code in range(model.CAP_CODES):
+        for dac_code in range(model.DAC_CODES):
+            values = (prediction.centres[cap_code, dac_code], prediction.depths[cap_code, dac_code], prediction.outputs[cap_code, dac_code])
+            lines.append(f"{cap_code},{dac_code}," + ",".join("nan" if not math.isfinite(value) else f"{value:.6g}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_model():
+    start = time.process_time()
+    here, notes = folder(), []
+    parts = blocks.circuit_values()
+
+    # blocks, each alone at this corner
+    coils = {value: blocks.measure_coil(here, value) for value in {parts["xl1"], parts["xl2"]}}
+    level, drop = blocks.lna_x_level(here, parts)
+    tank, dac, drawn, v_x = blocks.measure_tank(here, parts, level, drop, notes)
+    lna, lna_noise = blocks.measure_lna(here, parts, drawn, notes)
+    notch = model.Model(coils[parts["xl1"]], coils[parts["xl2"]], tank, dac, lna)
+
+    # tester procedure on the model, both modes
+    prediction = model.predict(notch)
+    fast = []
+    for trim in prediction.trims:
+        counter = procedure.CountingReader(model.Reader(notch))
+        procedure.trim(counter, trim.cap_code)
+        readings = counter.readings
+        counter.reset()
+        quick = procedure.fast_trim(counter, trim.cap_code)
+        fast.append((quick, readings, counter.readings))
+    write_predictions(here / "model_predictions.csv", prediction)
+    write_columns(here / "model_dac.csv", {"dac_code": np.arange(model.DAC_CODES), "current_a": dac.currents})
+    write_columns(here / "model_trims.csv", {
+        "cap_code": [trim.cap_code for trim in prediction.trims],
+        "centre_hz": [np.nan if trim.centre is None else trim.centre for trim in prediction.trims],
+        "working_code": [trim.working_code if trim.found else np.nan for trim in prediction.trims],
+        "depth_db": [trim.depth_db if trim.found else np.nan for trim in prediction.trims],
+        "fast_working_code": [quick.working_code if quick.found else np.nan for quick, _, _ in fast],
+        "readings": [readings for _, readings, _ in fast],
+        "fast_readings": [readings for _, _, readings in fast],
+    })
+
+    figure("codes_found", prediction.codes_found)
+
+    # noise of the notch at the working code of the middle cap code, or at midscale where there is none
+    middle = prediction.trims[POWER_CODE]
+    noise_code = middle.working_code if middle.found else procedure.MIDSCALE
+    if not middle.found:
+        note(f"the model finds no working code at cap code {POWER_CODE}, so its noise is taken at midscale")
+    impedance, open_noise, whole = blocks.measure_notch_noise(here, v_x, POWER_CODE, noise_code)
+    notch.noise = model.Noise(blocks.BAND, lna_noise, open_noise, impedance, POWER_CODE, noise_code)
+    lna_factor, notch_factor = notch.noise_factors(POWER_CODE, noise_code)
+    composed = notch.notch_impedance(blocks.GRID, POWER_CODE, noise_code, True)
+    block_cpu = time.process_time() - start
+
+    # the extracted chain at three cap codes
+    centres, working = chain_centres()
+
+    # parameters
+    at = 5.5e9
+    coil = coils[parts["xl1"]].impedance(at)[0]
+    note(f"model, from block runs at this corner: port a at {v_x:.4f} V, the pair draws {drawn * 1e3:.4f} mA from it at midscale")
+    note(f"coil {parts['xl1'] * 1e9:.2f} nH: L {coil.imag / (2 * math.pi * at) * 1e9:.4f} nH, Q {coil.imag / coil.real:.3f} at 5.5 GHz")
+    for text in notes:
+        note(text)
+    for code in MODEL_CODES:
+        capacitance, conductance = tank.series(at, code, procedure.MIDSCALE)
+        note(f"tank at cap code {code}, midscale: C_ab {capacitance[0] * 1e15:.2f} fF, G_ab {conductance[0] * 1e3:+.4f} mS at 5.5 GHz")
+    for code in (0, procedure.MIDSCALE, 63):
+        capacitance, conductance = tank.series(at, POWER_CODE, code)
+        note(f"pair at dac code {code} ({dac.currents[code] * 1e3:.4f} mA): G_ab {conductance[0] * 1e3:+.4f} mS at cap code {POWER_CODE}, 5.5 GHz")
+    gap = np.abs(composed - whole) / np.abs(whole)
+    sweep = (blocks.GRID >= procedure.SWEEP[0]) & (blocks.GRID <= procedure.SWEEP[-1])
+    note(
+        f"notch impedance composed from its blocks against the whole notch, cap code {POWER_CODE} at code {noise_code}: "
+        f"largest gap {np.max(gap[blocks.GRID <= blocks.BAND[-1]]) * 100:.1f} % in the band, {np.max(gap[sweep]) * 100:.1f} % over the sweep"
+    )
+
+    # model against transistors
+    errors = []
+    for code in MODEL_CODES:
+        trim = prediction.trims[code]
+        if trim.centre is None:
+            raise TraceError(f"the model has no centre at cap code {code}: {trim.reason}")
+        error = (trim.centre - centres[code]) / centres[code] * 100
+        errors.append(abs(error))
+        note(
+            f"cap code {code}: centre model {trim.centre / 1e9:.4f} GHz, chain {centres[code] / 1e9:.4f} GHz ({error:+.3f} %); "
+            f"working code model {trim.working_code if trim.found else 'none'}, chain {working[code]} "
+            "(fast dac search at the chain's centre)"
+        )
+        figure(f"fc_error_c{code}_pct", error)
+    figure("fc_error_pct", max(errors))
+    figure("fast_code_gap", max(fast_gap(trim, quick) for trim, (quick, _, _) in zip(prediction.trims, fast)))
+    figure("fast_readings_max", max(readings for _, _, readings in fast))
+    figure("nf_model_db", 10 * math.log10(1 + float(np.mean(lna_factor + notch_factor))))
+    figure("notch_noise_share", float(np.mean(notch_factor / (lna_factor + notch_factor))))
+    figure("model_cpu_s", block_cpu)
+    note("\n".join(model_table(prediction, fast)))
+
+
+def run_fast():
+    """Full and fast procedure on the same die, with the readings each takes."""
+    counter = procedure.CountingReader(open_reader("fast"))
+    lines = ["| Cap code | Working code | Readings | Fast working code | Fast readings |", "|---|---|---|---|---|"]
+    gaps = []
+    for code in TRIM_CODES:
+        counter.reset()
+        full = procedure.trim(counter, code)
+        readings = counter.readings
+        counter.reset()
+        quick = procedure.fast_trim(counter, code)
+        if not full.found or not quick.found:
+            raise TraceError(f"cap code {code}: the full mode gives {full.working_code}, the fast mode {quick.working_code}")
+        gaps.append(abs(quick.working_code - full.working_code))
+        lines.append(f"| {code} | {full.working_code} | {readings} | {quick.working_code} | {counter.readings} |")
+        figure(f"fast_readings_c{code}", counter.readings)
+    figure("code_gap", max(gaps))
+    finish(counter.reader)
+    note("\n".join(lines))
+
+
+CURVE_CODES = (0, 16, 31)
+CURVES = np.linspace(2.0e9, 7.0e9, 501)
+NOISE_CURVES = np.linspace(2.5e9, 7.0e9, 91)
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = zip(*(np.asarray(columns[name], dtype=float) for name in names))
+    Path(path).write_text(",".join(names) + "\n" + "".join(",".join(f"{value:.7g}" for value in row) + "\n" for row in rows))
+
+
+def run_curves():
+    """Traces for the datasheet: the chain's match, gain and noise with the notch on and off, and the trimmed notch."""
+    reader = open_reader("curves")
+    reader.output = "v(bufout)"
+    results = trim_all(reader, CURVE_CODES)
+    missing = [result.cap_code for result in results if not result.found]
+    if missing:
+        raise TraceError(f"cap codes {missing} have no working code, so their curves cannot be drawn")
+    middle = next(result for result in results if result.cap_code == POWER_CODE)
+
+    names = ["v(emf)", "v(rfin)", "v(bufout)"]
+    columns = {"frequency_hz": CURVES}
+    for label, enable in (("on", True), ("off", False)):
+        reader.set_codes(POWER_CODE, middle.working_code, enable)
+        run = reader.ac(CURVES, names)
+        s11, s21 = measure.s_parameters(run["v(emf)"], run["v(rfin)"], run["v(bufout)"])
+        columns[f"s21_{label}_db"], columns[f"s11_{label}_db"] = measure.db20(s21), measure.db20(s11)
+    write_columns(folder() / "curves_ac.csv", columns)
+
+    columns = {"frequency_hz": NOISE_CURVES}
+    for label, enable in (("on", True), ("off", False)):
+        reader.set_codes(POWER_CODE, middle.working_code, enable)
+        inoise = reader.noise("v(bufout)", "vsrc", NOISE_CURVES, "inoise_spectrum")
+        columns[f"nf_{label}_db"] = 10 * np.log10(measure.noise_factor(inoise))
+    write_columns(folder() / "curves_noise.csv", columns)
+
+    columns = {"frequency_hz": procedure.SWEEP}
+    off = reader.sweep(0, procedure.MIDSCALE, False, procedure.SWEEP)
+    for result in results:
+        on = reader.sweep(result.cap_code, result.working_code, True, procedure.SWEEP)
+        columns[f"notch_c{result.cap_code}_db"] = measure.db20(on / off)
+        figure(f"working_code_c{result.cap_code}", result.working_code)
+    write_columns(folder() / "curves_notch.csv", columns)
+
+    finish(reader)
+    note("\n".join(trim_table(results)))
+
+
+BENCHES = {"model": run_model, "fast": run_fast, "curves": run_curves, "trim": run_trim, "ring": run_ring, "tones": run_tones, "desense": run_desense, "sweep": run_sweep}
 
 
 def main(arguments):
@@ -310,7 +526,7 @@ def main(arguments):
         return 2
     try:
         BENCHES[arguments[0]]()
-    except (SimulationError, TraceError, MeasureError, OSError) as error:
+    except (SimulationError, TraceError, MeasureError, model.ModelError, OSError) as error:
         print(f"{arguments[0]} bench failed: {error}", file=sys.stderr)
         return 1
     return 0

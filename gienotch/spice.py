@@ -52,9 +52,13 @@ def load_library(path):
         raise SimulationError(f"cannot load the ngspice library {path}: {error}") from None
 
 
-def deck_lines(header, netlist, chain=None, sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain"):
+def deck_lines(header, netlist, chain=None, sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain", params=None):
     chain = Path(chain or CHAIN).resolve()
     lines = [f"* {title}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    for name, value in (params or {}).items():
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise SimulationError(f"the deck parameter {name} is not a finite number: {value!r}")
+        lines.append(f".param {name}={value:.9g}")
 
     # relative includes in the chain are taken from its own folder
     for line in chain.read_text().splitlines():
@@ -75,13 +79,15 @@ def deck_lines(header, netlist, chain=None, sources=("vsrc emf 0 dc 0 ac 1",), t
     return lines
 
 
-def environment_deck(sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain"):
+def environment_deck(sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain", chain=None, params=None):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise SimulationError(f"{name} is not set")
         if not Path(os.environ[name]).is_file():
             raise SimulationError(f"{name} names {os.environ[name]}, which does not exist")
-    return deck_lines(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sources=sources, title=title)
+    return deck_lines(
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], chain=chain, sources=sources, title=title, params=params
+    )
 
 
 KIT_MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
@@ -288,6 +294,13 @@ class _Engine:
     def current_plot(self):
         return self.lib.ngSpice_CurPlot().decode()
 
+    def plots(self):
+        self.lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
+        names, array = [], self.lib.ngSpice_AllPlots()
+        while array and array[len(names)]:
+            names.append(array[len(names)].decode())
+        return names
+
     def vector(self, plot, name):
         info = self.lib.ngGet_Vec_Info(f"{plot}.{name}".encode())
         if not info:
@@ -427,6 +440,42 @@ class Reader:
                 raise SimulationError(f"transient gave no usable {name}")
             result[name] = values
         return result
+
+    def ac(self, frequencies, names):
+        self.save(*names)
+        plot = self._run(f"ac lin {frequencies.size} {frequencies[0]:.9e} {frequencies[-1]:.9e}")
+        scale = self.engine.vector(plot, "frequency").real
+        if scale.size != frequencies.size or not np.allclose(scale, frequencies, rtol=1e-9, atol=0):
+            raise SimulationError(f"{plot} holds {scale.size} points, not {frequencies.size}")
+        return {name: self._finite(self.engine.vector(plot, self._node(name)), name) for name in names}
+
+    def op(self, names):
+        self.save(*names)
+        plot = self._run("op")
+        return {name: float(self._finite(self.engine.vector(plot, self._node(name)), name).real[0]) for name in names}
+
+    def noise(self, output, source, frequencies, vector="onoise_spectrum"):
+        # a save list leaves the noise analysis nothing to write, so it is lifted for this run
+        self.engine.command("destroy all")
+        self.engine.command("save all")
+        self.saved = []
+        text = f"noise {output} {source} lin {frequencies.size} {frequencies[0]:.9e} {frequencies[-1]:.9e}"
+        self._write_log([f"> {text}"])
+        self._write_log(self.engine.command(text))
+        for plot in self.engine.plots():
+            try:
+                spectrum = self.engine.vector(plot, vector)
+            except SimulationError:
+                continue
+            if spectrum.size == frequencies.size:
+                return self._finite(spectrum, vector).real
+        raise SimulationError(f"the noise run left no {vector} of {frequencies.size} points")
+
+    def _finite(self, values, name):
+        values = np.asarray(values)
+        if not np.all(np.isfinite(values)):
+            raise SimulationError(f"{name} holds non-finite values")
+        return values
 
     def alter(self, text):
         self.engine.command(f"alter {text}")
