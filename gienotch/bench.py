@@ -305,18 +305,56 @@ def run_sweep():
 
 MODEL_CODES = (0, 16, 31)
 
+# the chain's dip is looked for within 5 % of the model's centre, and over the whole sweep if it is not there
+CHAIN_WINDOW = 0.05
 
-def chain_centres(codes=MODEL_CODES):
-    """Midscale centres of the extracted chain from one notch-off trace and one notch-on trace per cap code."""
+
+def chain_centre(reader, cap_code, off, guess):
+    """Midscale centre of the extracted chain on the sweep's grid, read near a guess first."""
+    frequencies = procedure.SWEEP
+    if guess is not None:
+        window = np.abs(frequencies - guess) <= CHAIN_WINDOW * guess
+        if np.count_nonzero(window) >= 3:
+            on = reader.sweep(cap_code, procedure.MIDSCALE, True, frequencies[window])
+            centre, _ = procedure.find_centre(frequencies[window], on, off[window])
+            if centre is not None:
+                return centre, None
+    on = reader.sweep(cap_code, procedure.MIDSCALE, True, frequencies)
+    return procedure.find_centre(frequencies, on, off)
+
+
+def local_working_code(reader, cap_code, centre, guess):
+    """Smallest output at the centre, walked from a guess until both neighbours read higher: (code, readings)."""
+    readings = {}
+
+    def level(code):
+        if code not in readings:
+            readings[code] = abs(procedure.read_point(reader, cap_code, code, True, centre))
+        return readings[code]
+
+    code = min(max(guess, procedure.DAC_CODES[0]), procedure.DAC_CODES[-1])
+    while True:
+        neighbours = [other for other in (code - 1, code + 1) if other in procedure.DAC_CODES]
+        best = min(neighbours, key=level)
+        if level(best) >= level(code):
+            return code, len(readings)
+        code = best
+
+
+def chain_figures(guesses, working_guesses, codes=MODEL_CODES):
+    """Midscale centres of the chain at every cap code, and its working codes at a few, walked from the model's."""
     reader = open_reader("model_chain")
-    off = reader.sweep(codes[0], procedure.MIDSCALE, False, procedure.SWEEP)
+    off = reader.sweep(0, procedure.MIDSCALE, False, procedure.SWEEP)
     centres = {}
+    for cap_code, guess in enumerate(guesses):
+        centres[cap_code], reason = chain_centre(reader, cap_code, off, guess)
+        if centres[cap_code] is None:
+            note(f"the chain has no centre at cap code {cap_code}: {reason}")
+    working = {}
     for code in codes:
-        on = reader.sweep(code, procedure.MIDSCALE, True, procedure.SWEEP)
-        centres[code], reason = procedure.find_centre(procedure.SWEEP, on, off)
-        if centres[code] is None:
-            raise TraceError(f"the chain has no centre at cap code {code}: {reason}")
-    working = {code: procedure.search_working_code(reader, code, centres[code])[0] for code in codes}
+        if centres[code] is not None:
+            found, _ = local_working_code(reader, code, centres[code], working_guesses[code] or procedure.MIDSCALE)
+            working[code] = found if found not in (procedure.DAC_CODES[0], procedure.DAC_CODES[-1]) else None
     finish(reader)
     return centres, working
 
@@ -328,28 +366,45 @@ def fast_gap(full, quick):
     return 0 if full.found == quick.found else len(procedure.DAC_CODES)
 
 
-def model_table(prediction, fast):
+def centre_error(model_centre, chain_centre):
+    """Model against chain in percent; a centre that either misses counts as 100 %."""
+    if model_centre is None or chain_centre is None:
+        return 100.0
+    return (model_centre - chain_centre) / chain_centre * 100
+
+
+def model_table(prediction, fast, centres):
     lines = [
-        "| Cap code | Centre (GHz) | Working code | Depth (dB) | Readings | Fast working code | Fast readings |",
-        "|---|---|---|---|---|---|---|",
+        "| Cap code | Centre (GHz) | Chain centre (GHz) | Error (%) | Working code | Depth (dB) | Readings | Fast working code | Fast readings |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for trim, (quick, readings, quick_readings) in zip(prediction.trims, fast):
-        cells = [str(trim.cap_code), "none", "none", "none", str(readings), "none", str(quick_readings)]
+        chain = centres.get(trim.cap_code)
+        cells = [str(trim.cap_code), "none", "none", "none", "none", "none", str(readings), "none", str(quick_readings)]
         if trim.centre is not None:
             cells[1] = f"{trim.centre / 1e9:.4f}"
+        if chain is not None:
+            cells[2] = f"{chain / 1e9:.4f}"
+        cells[3] = f"{centre_error(trim.centre, chain):+.3f}"
         if trim.found:
-            cells[2:4] = [str(trim.working_code), f"{trim.depth_db:.1f}"]
+            cells[4:6] = [str(trim.working_code), f"{trim.depth_db:.1f}"]
         if quick.found:
-            cells[5] = str(quick.working_code)
+            cells[7] = str(quick.working_code)
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
 
 def write_predictions(path, prediction):
-    lines = ["cap_code,dac_code,centre_hz,depth_db,output"]
-    for cap_code in range(model.CAP_CODES):
+    lines = ["cap_code,dac_code,centre_hz,depth_at_centre_db,trim_centre_hz,depth_at_trim_centre_db,output_at_trim_centre"]
+    for cap_code, trim in enumerate(prediction.trims):
         for dac_code in range(model.DAC_CODES):
-            values = (prediction.centres[cap_code, dac_code], prediction.depths[cap_code, dac_code], prediction.outputs[cap_code, dac_code])
+            values = (
+                prediction.centres[cap_code, dac_code],
+                prediction.own_depths[cap_code, dac_code],
+                np.nan if trim.centre is None else trim.centre,
+                prediction.depths[cap_code, dac_code],
+                prediction.outputs[cap_code, dac_code],
+            )
             lines.append(f"{cap_code},{dac_code}," + ",".join("nan" if not math.isfinite(value) else f"{value:.6g}" for value in values))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -363,11 +418,12 @@ def run_model():
     coils = {value: blocks.measure_coil(here, value) for value in {parts["xl1"], parts["xl2"]}}
     level, drop = blocks.lna_x_level(here, parts)
     tank, dac, drawn, v_x = blocks.measure_tank(here, parts, level, drop, notes)
-    lna, lna_noise = blocks.measure_lna(here, parts, drawn, notes)
-    notch = model.Model(coils[parts["xl1"]], coils[parts["xl2"]], tank, dac, lna)
+    lna, lna_off, lna_noise = blocks.measure_lna(here, parts, drawn, notes)
+    notch = model.Model(coils[parts["xl1"]], coils[parts["xl2"]], tank, dac, lna, lna_off)
 
     # tester procedure on the model, both modes
     prediction = model.predict(notch)
+    figure("codes_found", prediction.codes_found)
     fast = []
     for trim in prediction.trims:
         counter = procedure.CountingReader(model.Reader(notch))
@@ -378,6 +434,20 @@ def run_model():
         fast.append((quick, readings, counter.readings))
     write_predictions(here / "model_predictions.csv", prediction)
     write_columns(here / "model_dac.csv", {"dac_code": np.arange(model.DAC_CODES), "current_a": dac.currents})
+
+    # noise of the notch at the working code of the middle cap code, or at midscale where there is none
+    middle = prediction.trims[POWER_CODE]
+    noise_code = middle.working_code if middle.found else procedure.MIDSCALE
+    if not middle.found:
+        note(f"the model finds no working code at cap code {POWER_CODE}, so its noise is taken at midscale")
+    impedance, open_noise, whole = blocks.measure_notch_noise(here, v_x, POWER_CODE, noise_code)
+    notch.noise = model.Noise(lna_noise, open_noise, impedance, POWER_CODE, noise_code)
+    lna_factor, notch_factor = notch.noise_factors(POWER_CODE, noise_code)
+    composed = notch.notch_impedance(blocks.GRID, POWER_CODE, noise_code, True)
+    block_cpu = time.process_time() - start
+
+    # the extracted chain at every cap code
+    centres, working = chain_figures([trim.centre for trim in prediction.trims], [trim.working_code for trim in prediction.trims])
     write_columns(here / "model_trims.csv", {
         "cap_code": [trim.cap_code for trim in prediction.trims],
         "centre_hz": [np.nan if trim.centre is None else trim.centre for trim in prediction.trims],
@@ -386,23 +456,8 @@ def run_model():
         "fast_working_code": [quick.working_code if quick.found else np.nan for quick, _, _ in fast],
         "readings": [readings for _, readings, _ in fast],
         "fast_readings": [readings for _, _, readings in fast],
+        "chain_centre_hz": [np.nan if centres[code] is None else centres[code] for code in range(model.CAP_CODES)],
     })
-
-    figure("codes_found", prediction.codes_found)
-
-    # noise of the notch at the working code of the middle cap code, or at midscale where there is none
-    middle = prediction.trims[POWER_CODE]
-    noise_code = middle.working_code if middle.found else procedure.MIDSCALE
-    if not middle.found:
-        note(f"the model finds no working code at cap code {POWER_CODE}, so its noise is taken at midscale")
-    impedance, open_noise, whole = blocks.measure_notch_noise(here, v_x, POWER_CODE, noise_code)
-    notch.noise = model.Noise(blocks.BAND, lna_noise, open_noise, impedance, POWER_CODE, noise_code)
-    lna_factor, notch_factor = notch.noise_factors(POWER_CODE, noise_code)
-    composed = notch.notch_impedance(blocks.GRID, POWER_CODE, noise_code, True)
-    block_cpu = time.process_time() - start
-
-    # the extracted chain at three cap codes
-    centres, working = chain_centres()
 
     # parameters
     at = 5.5e9
@@ -413,38 +468,44 @@ def run_model():
         note(text)
     for code in MODEL_CODES:
         capacitance, conductance = tank.series(at, code, procedure.MIDSCALE)
-        note(f"tank at cap code {code}, midscale: C_ab {capacitance[0] * 1e15:.2f} fF, G_ab {conductance[0] * 1e3:+.4f} mS at 5.5 GHz")
+        note(f"tank at cap code {code}, dac midscale: C_ab {capacitance[0] * 1e15:.2f} fF, G_ab {conductance[0] * 1e3:+.4f} mS at 5.5 GHz")
     for code in (0, procedure.MIDSCALE, 63):
         capacitance, conductance = tank.series(at, POWER_CODE, code)
-        note(f"pair at dac code {code} ({dac.currents[code] * 1e3:.4f} mA): G_ab {conductance[0] * 1e3:+.4f} mS at cap code {POWER_CODE}, 5.5 GHz")
+        note(f"tank at cap code {POWER_CODE}, dac code {code} ({dac.currents[code] * 1e3:.4f} mA): G_ab {conductance[0] * 1e3:+.4f} mS at 5.5 GHz")
     gap = np.abs(composed - whole) / np.abs(whole)
     sweep = (blocks.GRID >= procedure.SWEEP[0]) & (blocks.GRID <= procedure.SWEEP[-1])
     note(
         f"notch impedance composed from its blocks against the whole notch, cap code {POWER_CODE} at code {noise_code}: "
         f"largest gap {np.max(gap[blocks.GRID <= blocks.BAND[-1]]) * 100:.1f} % in the band, {np.max(gap[sweep]) * 100:.1f} % over the sweep"
     )
+    for name, count in sorted(blocks.FALLBACKS.items()):
+        note(f"block {name}: {count} operating points converged only by the transient fallback")
 
     # model against transistors
-    errors = []
+    errors = [abs(centre_error(trim.centre, centres[trim.cap_code])) for trim in prediction.trims]
+    gaps = []
     for code in MODEL_CODES:
         trim = prediction.trims[code]
-        if trim.centre is None:
-            raise TraceError(f"the model has no centre at cap code {code}: {trim.reason}")
-        error = (trim.centre - centres[code]) / centres[code] * 100
-        errors.append(abs(error))
+        error = centre_error(trim.centre, centres[code])
+        chain_code = working.get(code)
+        model_code = trim.working_code if trim.found else None
         note(
-            f"cap code {code}: centre model {trim.centre / 1e9:.4f} GHz, chain {centres[code] / 1e9:.4f} GHz ({error:+.3f} %); "
-            f"working code model {trim.working_code if trim.found else 'none'}, chain {working[code]} "
-            "(fast dac search at the chain's centre)"
+            f"cap code {code}: centre model {trim.centre / 1e9 if trim.centre else float('nan'):.4f} GHz, chain "
+            f"{centres[code] / 1e9 if centres[code] else float('nan'):.4f} GHz ({error:+.3f} %); working code model "
+            f"{model_code if model_code is not None else 'none'}, chain {chain_code if chain_code is not None else 'none'} "
+            "(the chain's walked from the model's at the chain's centre)"
         )
         figure(f"fc_error_c{code}_pct", error)
+        gaps.append(abs(model_code - chain_code) if model_code is not None and chain_code is not None else len(procedure.DAC_CODES))
+    note(f"largest centre error over the 32 cap codes at cap code {int(np.argmax(errors))}")
     figure("fc_error_pct", max(errors))
+    figure("code_gap", max(gaps))
     figure("fast_code_gap", max(fast_gap(trim, quick) for trim, (quick, _, _) in zip(prediction.trims, fast)))
     figure("fast_readings_max", max(readings for _, _, readings in fast))
     figure("nf_model_db", 10 * math.log10(1 + float(np.mean(lna_factor + notch_factor))))
     figure("notch_noise_share", float(np.mean(notch_factor / (lna_factor + notch_factor))))
     figure("model_cpu_s", block_cpu)
-    note("\n".join(model_table(prediction, fast)))
+    note("\n".join(model_table(prediction, fast, centres)))
 
 
 def run_fast():

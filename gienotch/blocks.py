@@ -13,6 +13,12 @@ DECKS = PROJECT / "benches" / "model"
 GRID = np.linspace(3.0e9, 7.0e9, 101)
 BAND = np.linspace(3.1e9, 4.8e9, 18)
 
+# operating points that converged only by the transient fallback, by block
+FALLBACKS = {}
+
+# noiseless ends at x for the LNA's noise (ohm, farad): open, short, resistor and capacitor
+TERMINATIONS = ((1e-3, 1e-21), (1e-3, 100e-12), (20.0, 100e-12), (1e-3, 0.3e-12))
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -50,7 +56,8 @@ class Block(spice.Reader):
         lines = spice.environment_deck(sources=(), title=f"gienotch model block {name}", chain=DECKS / f"{name}.sp", params=params)
         (Path(folder) / f"model_{name}.sp").write_text("\n".join(lines) + "\n")
         self.engine = spice._Engine.get()
-        self.log = Path(folder) / "ngspice.log"
+        self.log = Path(folder) / f"model_{name}.log"
+        self.log.write_text("")
         self.name = name
         self.sources = {}
         self.saved = []
@@ -67,6 +74,15 @@ class Block(spice.Reader):
             if self.sources.get(name) != value:
                 self.engine.command(f"alter {name} dc = {value:.9g}")
                 self.sources[name] = value
+
+    def close(self):
+        if self.fallbacks:
+            FALLBACKS[self.name] = FALLBACKS.get(self.name, 0) + self.fallbacks
+        super().close()
+
+    def set_values(self, **values):
+        for name, value in values.items():
+            self.engine.command(f"alter {name} = {value:.9g}")
 
     def set_ac(self, **values):
         for name, value in values.items():
@@ -97,9 +113,16 @@ def measure_coil(folder, inductance):
     return model.Coil.from_impedance(GRID, -1 / run["i(vp)"])
 
 
+def lna_params(parts, current_into_x):
+    """Wire estimates, the dc current into x, and an open end at x."""
+    params = {"cwire_x": parts["cwire_x"], "cwire_out": parts["cwire_out"], "i_x": current_into_x}
+    params.update(zip(("r_term", "c_term"), TERMINATIONS[0]))
+    return params
+
+
 def lna_x_level(folder, parts, draw=0.5e-3):
     """Level of x with nothing drawn, and its drop per ampere drawn, from two operating points."""
-    block = Block("lna", {"cwire_x": parts["cwire_x"], "cwire_out": parts["cwire_out"], "i_x": 0.0}, folder)
+    block = Block("lna", lna_params(parts, 0.0), folder)
     level = block.op(["v(x)"])["v(x)"]
     block.set_sources(iinj=-draw)
     drop = (level - block.op(["v(x)"])["v(x)"]) / draw
@@ -109,22 +132,36 @@ def lna_x_level(folder, parts, draw=0.5e-3):
     return level, drop
 
 
-def measure_lna(folder, parts, drawn, notes):
-    """Two-port at x with the notch's dc draw on it: the emf alone, then a unit current into x alone."""
-    block = Block("lna", {"cwire_x": parts["cwire_x"], "cwire_out": parts["cwire_out"], "i_x": -drawn}, folder)
+def lna_two_port(block):
+    """The emf alone, then a unit current into x alone."""
     names = ["v(bufout)", "v(x)"]
     block.set_ac(vsrc=1, iinj=0)
     emf = block.ac(GRID, names)
     block.set_ac(vsrc=0, iinj=1)
     injected = block.ac(GRID, names)
-    lna = model.Lna(GRID, emf["v(bufout)"], injected["v(bufout)"], emf["v(x)"], injected["v(x)"])
-
     block.set_ac(vsrc=1, iinj=0)
-    noise = block.noise("v(bufout)", "vsrc", BAND)
+    return model.Lna(GRID, emf["v(bufout)"], injected["v(bufout)"], emf["v(x)"], injected["v(x)"])
+
+
+def measure_lna(folder, parts, drawn, notes):
+    """Two-port at x with the notch's dc draw on it and with none, and the output noise against four ends at x."""
+    block = Block("lna", lna_params(parts, -drawn), folder)
+    lna = lna_two_port(block)
     level = block.op(["v(x)"])["v(x)"]
+
+    spectra = []
+    for resistance, capacitance in TERMINATIONS:
+        block.set_values(rterm=resistance, cterm=capacitance)
+        spectra.append(block.noise("v(bufout)", "vsrc", BAND))
+    block.set_values(**dict(zip(("rterm", "cterm"), TERMINATIONS[0])))
+    terminations = [resistance + 1 / (2j * np.pi * BAND * capacitance) for resistance, capacitance in TERMINATIONS]
+    noise = model.lna_noise(lna, BAND, terminations, spectra)
+
+    block.set_sources(iinj=0.0)
+    lna_off = lna_two_port(block)
     block.close()
     notes.append(f"lna: v(x) {level:.4f} V with {drawn * 1e3:.4f} mA drawn, |Z_x| {abs(lna.z_x[np.argmin(abs(GRID - 5.5e9))]):.1f} ohm at 5.5 GHz")
-    return lna, noise
+    return lna, lna_off, noise
 
 
 def tank_matrix(block):
@@ -135,12 +172,12 @@ def tank_matrix(block):
     return -np.array([[from_a["i(va)"], from_b["i(va)"]], [from_a["i(vb)"], from_b["i(vb)"]]])
 
 
-# the pair is read at every fourth code and at the top, and taken against tail current in between
-PAIR_CODES = tuple(range(0, model.DAC_CODES, 4)) + (model.DAC_CODES - 1,)
+# the pair is read at every eighth code and at the top, and taken against tail current in between
+PAIR_CODES = tuple(range(0, model.DAC_CODES, 8)) + (model.DAC_CODES - 1,)
 
 
 def measure_tank(folder, parts, level, drop, notes, pair_cap=16):
-    """Tank as its dac loads it: the dac's current for every code, the bank for every cap code, the pair against current."""
+    """Tank as its dac loads it at one cap code, the dac's current for every code, and the bank for every cap code."""
     params = {"v_a": level, "cwire_tail": parts["cwire_tail"], "cwire_iref": parts["cwire_iref"]}
     block = Block("tank", params, folder)
     block.set_enable(True)
@@ -151,6 +188,7 @@ def measure_tank(folder, parts, level, drop, notes, pair_cap=16):
     for _ in range(3):
         drawn = -block.op(["i(va)"])["i(va)"]
         block.set_sources(va=level - drop * drawn)
+    v_a = block.sources["va"]
 
     currents, draws = [], []
     for code in list(range(model.DAC_CODES)) + [0]:
@@ -163,24 +201,33 @@ def measure_tank(folder, parts, level, drop, notes, pair_cap=16):
     dac = model.Dac(np.array(currents[:-1]))
     notes.append(f"dac: {dac.currents[0] * 1e3:.4f} mA at code 0, {dac.currents[-1] * 1e3:.4f} mA at code 63")
 
+    # pair against tail current at one cap code
     block.set_dac(procedure.MIDSCALE)
-    bank = []
-    for code in range(model.CAP_CODES):
-        block.set_cap(code)
-        bank.append(tank_matrix(block))
-
-    block.set_cap(pair_cap)
+    middle = tank_matrix(block)
     pair = []
     for code in PAIR_CODES:
         block.set_dac(code)
-        pair.append(tank_matrix(block) - bank[pair_cap])
+        pair.append(tank_matrix(block) - middle)
     pair = model.pair_against_current(dac.currents[list(PAIR_CODES)], np.array(pair), dac.currents)
 
     block.set_enable(False)
     off = tank_matrix(block)
     block.close()
+
+    # the bank's change with cap code, read with an ideal sink at the midscale current, because the
+    # dac's operating point costs four times the tank's own; the bank does not touch the tail
+    params = {"v_a": v_a, "cwire_tail": parts["cwire_tail"], "i_tail": dac.currents[procedure.MIDSCALE]}
+    block = Block("bank", params, folder)
+    block.set_enable(True)
+    steps = []
+    for code in range(model.CAP_CODES):
+        block.set_cap(code)
+        steps.append(tank_matrix(block))
+    block.close()
+    bank = [middle + step - steps[pair_cap] for step in steps]
+
     tank = model.Tank(GRID, np.array(bank), pair, off, parts["cwire_a"], parts["cwire_b"])
-    return tank, dac, draws[procedure.MIDSCALE], block.sources["va"]
+    return tank, dac, draws[procedure.MIDSCALE], v_a
 
 
 def measure_notch_noise(folder, v_x, cap_code, dac_code):

@@ -177,20 +177,67 @@ class Dac:
 
 
 @dataclass
-class Noise:
-    """In-band noise: the LNA's output noise with no notch, and the notch's open-circuit noise at x."""
+class LnaNoise:
+    """The LNA's output noise with x open (open) and with x ended, as two correlated sources.
+
+    With a noiseless end at x the output noise is v_o + c v_x, c = -injection / (Z + z_x), so its density is
+    open + |c|^2 x + 2 Re(conj(c) cross), with cross the cross-spectrum of v_o and v_x.
+    """
 
     frequencies: np.ndarray
-    lna_output: np.ndarray
+    open: np.ndarray
+    x: np.ndarray
+    cross: np.ndarray
+
+    def __post_init__(self):
+        self.frequencies = _grid("lna noise", self.frequencies)
+        shape = self.frequencies.shape
+        self.open = _figure("lna open noise", self.open, shape, positive=True).astype(float)
+        self.x = _figure("lna noise at x", self.x, shape).astype(float)
+        self.cross = _figure("lna noise cross-spectrum", self.cross, shape).astype(complex)
+
+    def density(self, lna, z_end):
+        injection = _interpolate(lna.frequencies, lna.injection, self.frequencies)
+        z_x = _interpolate(lna.frequencies, lna.z_x, self.frequencies)
+        c = -injection / (z_end + z_x)
+        return self.open + np.abs(c) ** 2 * self.x + 2 * np.real(np.conj(c) * self.cross)
+
+
+def lna_noise(lna, frequencies, ends, spectra):
+    """Solve the LNA's noise terms from output noise densities (V/sqrt(Hz)) with known noiseless ends at x."""
+    frequencies = _grid("lna noise", frequencies)
+    ends = [np.broadcast_to(np.asarray(end, dtype=complex), frequencies.shape) for end in ends]
+    spectra = [_figure("lna noise spectrum", spectrum, frequencies.shape, positive=True) for spectrum in spectra]
+    if len(ends) != len(spectra) or len(ends) < 4:
+        raise ModelError("the LNA's noise needs at least four ends at x, each with its spectrum")
+    injection = _interpolate(lna.frequencies, lna.injection, frequencies)
+    z_x = _interpolate(lna.frequencies, lna.z_x, frequencies)
+    terms = np.zeros((4, frequencies.size), dtype=float)
+    for point in range(frequencies.size):
+        rows, densities = [], []
+        for end, spectrum in zip(ends, spectra):
+            c = -injection[point] / (end[point] + z_x[point]) if np.isfinite(end[point]) else 0
+            rows.append([1, abs(c) ** 2, 2 * c.real, 2 * c.imag])
+            densities.append(spectrum[point] ** 2)
+        terms[:, point] = np.linalg.lstsq(np.array(rows), np.array(densities), rcond=None)[0]
+    return LnaNoise(frequencies, terms[0], terms[1], terms[2] + 1j * terms[3])
+
+
+@dataclass
+class Noise:
+    """In-band noise: the LNA's noise terms, and the whole notch's open-circuit noise and impedance at x."""
+
+    lna: LnaNoise
     notch_open: np.ndarray
     notch_impedance: np.ndarray
     cap_code: int
     dac_code: int
 
     def __post_init__(self):
-        self.frequencies = _grid("noise", self.frequencies)
+        if not isinstance(self.lna, LnaNoise):
+            raise ModelError("the LNA's noise terms are missing")
+        self.frequencies = self.lna.frequencies
         shape = self.frequencies.shape
-        self.lna_output = _figure("lna output noise", self.lna_output, shape, positive=True).astype(float)
         self.notch_open = _figure("notch open-circuit noise", self.notch_open, shape, positive=True).astype(float)
         self.notch_impedance = _figure("notch impedance", self.notch_impedance, shape).astype(complex)
 
@@ -198,8 +245,10 @@ class Noise:
 class Model:
     """Notch at the cascode source: L1, the tank and L2 in series to the decoupled supply, against Z_x."""
 
-    def __init__(self, l1: Coil, l2: Coil, tank: Tank, dac: Dac, lna: Lna, noise: Noise = None):
+    def __init__(self, l1: Coil, l2: Coil, tank: Tank, dac: Dac, lna: Lna, lna_off: Lna = None, noise: Noise = None):
+        """lna carries the notch's dc draw on x, lna_off none, as with en low."""
         self.l1, self.l2, self.tank, self.dac, self.lna, self.noise = l1, l2, tank, dac, lna, noise
+        self.lna_off = lna_off or lna
 
     def notch_impedance(self, frequencies, cap_code, dac_code, enable):
         """Z_n = Z_L1 + 1 / (Y11 - Y12 Y21 / (Y22 + 1/Z_L2)), the tank's port b returned through L2."""
@@ -208,7 +257,8 @@ class Model:
         return self.l1.impedance(frequencies) + 1 / y_in
 
     def output(self, frequencies, cap_code, dac_code, enable):
-        return self.lna.output(frequencies, self.notch_impedance(frequencies, cap_code, dac_code, enable))
+        lna = self.lna if enable else self.lna_off
+        return lna.output(frequencies, self.notch_impedance(frequencies, cap_code, dac_code, enable))
 
     def residual(self, frequency, cap_code, dac_code):
         """Real part of the loop at a frequency, and the same over |Z_x|."""
@@ -226,16 +276,20 @@ class Model:
         """Noise factor added by the LNA and by the notch over the noise grid, referred to a 290 K source."""
         if self.noise is None:
             raise ModelError("the model has no noise figures")
+        if (cap_code, dac_code) != (self.noise.cap_code, self.noise.dac_code):
+            raise ModelError(
+                f"the notch's noise was read at cap code {self.noise.cap_code}, dac code {self.noise.dac_code}, "
+                f"not at {cap_code}, {dac_code}"
+            )
         frequencies = self.noise.frequencies
         source = 4 * BOLTZMANN * NOISE_TEMPERATURE * SOURCE_OHMS
-        gain_off = self.lna.output(frequencies, np.inf)
         z_notch = self.notch_impedance(frequencies, cap_code, dac_code, True)
-        gain_on = self.lna.output(frequencies, z_notch)
+        gain = np.abs(self.lna.output(frequencies, z_notch)) ** 2
         injection = _interpolate(self.lna.frequencies, self.lna.injection, frequencies)
 
-        lna = self.noise.lna_output**2 / (np.abs(gain_off) ** 2 * source)
+        lna = self.noise.lna.density(self.lna, z_notch) / (gain * source)
         short_circuit = self.noise.notch_open**2 / np.abs(self.noise.notch_impedance) ** 2
-        notch = np.abs(injection * self.lna.into_x(frequencies, z_notch)) ** 2 * short_circuit / (np.abs(gain_on) ** 2 * source)
+        notch = np.abs(injection * self.lna.into_x(frequencies, z_notch)) ** 2 * short_circuit / (gain * source)
         return lna, notch
 
 
@@ -254,8 +308,12 @@ class Reader:
 
 @dataclass
 class Prediction:
+    """Trims of every cap code, and for every pair of codes: the centre with the DAC at that code and the depth
+    there (own_depths), and at the cap code's trim centre the tester's reading (outputs) and the depth (depths)."""
+
     trims: list
     centres: np.ndarray
+    own_depths: np.ndarray
     depths: np.ndarray
     outputs: np.ndarray
 
@@ -265,26 +323,23 @@ class Prediction:
 
 
 def predict(model: Model, frequencies=procedure.SWEEP):
-    """Procedure on every cap code, and the centre, depth and output of every pair of codes.
-
-    centres[c, d] is the minimum of on/off with the DAC at d; outputs[c, d] is what the tester reads at the
-    midscale centre of cap code c, and depths[c, d] the notch-off reading there over it.
-    """
+    """Procedure on every cap code, and the centre, depth and output of every pair of codes."""
     reader = Reader(model)
     trims = [procedure.trim(reader, cap_code, frequencies) for cap_code in range(CAP_CODES)]
     off = reader.sweep(0, procedure.MIDSCALE, False, frequencies)
 
-    centres = np.full((CAP_CODES, DAC_CODES), np.nan)
-    depths = np.full((CAP_CODES, DAC_CODES), np.nan)
-    outputs = np.full((CAP_CODES, DAC_CODES), np.nan)
+    shape = (CAP_CODES, DAC_CODES)
+    centres, own_depths, depths, outputs = (np.full(shape, np.nan) for _ in range(4))
     for cap_code, trim in enumerate(trims):
         for dac_code in range(DAC_CODES):
             centre, _ = procedure.find_centre(frequencies, reader.sweep(cap_code, dac_code, True, frequencies), off)
             if centre is not None:
                 centres[cap_code, dac_code] = centre
+                ratio = reader.point(cap_code, dac_code, True, centre) / reader.point(cap_code, dac_code, False, centre)
+                own_depths[cap_code, dac_code] = -20 * np.log10(abs(ratio))
         if trim.centre is not None:
             reference = abs(reader.point(cap_code, procedure.MIDSCALE, False, trim.centre))
             on = np.array([abs(reader.point(cap_code, dac_code, True, trim.centre)) for dac_code in range(DAC_CODES)])
             outputs[cap_code] = on
             depths[cap_code] = 20 * np.log10(reference / on)
-    return Prediction(trims, centres, depths, outputs)
+    return Prediction(trims, centres, own_depths, depths, outputs)

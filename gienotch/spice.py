@@ -449,6 +449,17 @@ class Reader:
             raise SimulationError(f"{plot} holds {scale.size} points, not {frequencies.size}")
         return {name: self._finite(self.engine.vector(plot, self._node(name)), name) for name in names}
 
+    def dc(self, sweeps, names):
+        """Nested .dc over (source, start, stop, step) pairs, the first source innermost."""
+        self.save(*names)
+        plot = self._run("dc " + " ".join(f"{source} {start:.9g} {stop:.9g} {step:.9g}" for source, start, stop, step in sweeps))
+        points = int(np.prod([round((stop - start) / step) + 1 for _, start, stop, step in sweeps]))
+        values = {name: self._finite(self.engine.vector(plot, self._node(name)), name).real for name in names}
+        for name, value in values.items():
+            if value.size != points:
+                raise SimulationError(f"the dc sweep gave {value.size} points of {name}, not {points}")
+        return values
+
     def op(self, names):
         self.save(*names)
         plot = self._run("op")

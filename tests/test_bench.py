@@ -124,3 +124,30 @@ def test_tones_bench_on_the_test_notch(signoff, capsys):
     assert values["gain_4g_off_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
     assert values["gain_4g_db"] == pytest.approx(20 * math.log10(2 * abs(loop / (loop + 50))), abs=0.05)
     assert "| 16 | 5.4" in output
+
+
+@pytest.mark.parametrize("working, guess", [(40, 40), (40, 30), (40, 55), (12, 50), (58, 20), (1, 32), (62, 32)])
+def test_local_working_code_walks_to_the_minimum_from_either_side(working, guess):
+    notch = Notch(5.5e9, working=working)
+    code, readings = bench.local_working_code(notch, 3, 5.5e9, guess)
+    assert code == working
+    assert readings <= abs(working - guess) + 3
+
+
+def test_local_working_code_stops_on_the_dac_edge():
+    notch = Notch(5.5e9, working=80)
+    code, _ = bench.local_working_code(notch, 3, 5.5e9, 40)
+    assert code == 63
+
+
+@pytest.mark.parametrize("model_centre, chain_centre, error", [(5.5e9, 5.0e9, 10.0), (5.0e9, 5.5e9, -100 / 11), (None, 5e9, 100.0), (5e9, None, 100.0)])
+def test_centre_error(model_centre, chain_centre, error):
+    assert bench.centre_error(model_centre, chain_centre) == pytest.approx(error, rel=1e-12)
+
+
+def test_fast_gap():
+    found = procedure.Trim(0, 5.5e9, 40, 30.0)
+    assert bench.fast_gap(found, procedure.Trim(0, 5.5e9, 42, 30.0)) == 2
+    assert bench.fast_gap(procedure.Trim(0, 5.5e9, 42, 30.0), found) == 2
+    assert bench.fast_gap(found, procedure.Trim(0, reason="edge")) == 64
+    assert bench.fast_gap(procedure.Trim(0, reason="edge"), procedure.Trim(0, reason="edge")) == 0

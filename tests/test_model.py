@@ -7,7 +7,7 @@ from gienotch import blocks, model, procedure
 from gienotch.model import ModelError
 from gienotch.spice import SimulationError
 
-GRID = np.linspace(4.2e9, 7.0e9, 141)
+GRID = np.linspace(3.0e9, 7.0e9, 101)
 INDUCTANCE = 1.7e-9
 Z_X = 33.0
 
@@ -124,6 +124,18 @@ def test_prediction_covers_every_code_pair():
     # the tester's reading is smallest at the working code
     for trim in prediction.trims:
         assert int(np.argmin(prediction.outputs[trim.cap_code])) == trim.working_code
+    # at midscale the dip sits on the trim centre, so both depths agree; away from it the own centre is deeper
+    trim = prediction.trims[5]
+    assert prediction.centres[5, 32] == pytest.approx(trim.centre, rel=1e-12)
+    assert prediction.own_depths[5, 32] == pytest.approx(prediction.depths[5, 32], abs=1e-9)
+    assert np.all(prediction.own_depths[5] >= prediction.depths[5] - 1e-6)
+
+
+def divider_noise(band, current, notch_open):
+    """LNA noise of one current at x, as the input device's drain noise: v_o = i, v_x = Z_X i."""
+    power = current**2
+    lna = model.LnaNoise(band, np.full(band.size, power), np.full(band.size, Z_X**2 * power), np.full(band.size, Z_X * power + 0j))
+    return lna
 
 
 def test_noise_factors_of_known_sources():
@@ -132,12 +144,66 @@ def test_noise_factors_of_known_sources():
     source = 4 * model.BOLTZMANN * model.NOISE_TEMPERATURE * model.SOURCE_OHMS
     z_notch = notch.notch_impedance(band, 16, 32, True)
 
-    # lna noise equal to the source's at unit gain, notch short-circuit noise half of it
-    short_circuit = 0.5 * source
-    notch.noise = model.Noise(band, np.full(band.size, math.sqrt(source)), np.sqrt(short_circuit) * np.abs(z_notch), z_notch, 16, 32)
-    lna, notch_factor = notch.noise_factors(16, 32)
-    np.testing.assert_allclose(lna, 1.0, rtol=1e-9)
+    # a current at x shares the signal's path, so its noise factor is the same whatever the notch; here 1
+    # the notch's short-circuit noise is half the source's, so it adds 0.5
+    lna = divider_noise(band, math.sqrt(source), None)
+    notch.noise = model.Noise(lna, np.sqrt(0.5 * source) * np.abs(z_notch), z_notch, 16, 32)
+    lna_factor, notch_factor = notch.noise_factors(16, 32)
+    np.testing.assert_allclose(lna_factor, 1.0, rtol=1e-9)
     np.testing.assert_allclose(notch_factor, 0.5, rtol=1e-9)
+
+
+def test_noise_at_the_output_alone_grows_as_the_notch_takes_the_signal():
+    notch = rlc_model(0.25e-12)
+    band = np.linspace(4.3e9, 4.8e9, 6)
+    source = 4 * model.BOLTZMANN * model.NOISE_TEMPERATURE * model.SOURCE_OHMS
+    z_notch = notch.notch_impedance(band, 16, 32, True)
+    share = np.abs(z_notch / (z_notch + Z_X)) ** 2
+
+    # noise at the output with no share at x is not divided, so against the divided signal it rises by 1/share
+    lna = model.LnaNoise(band, np.full(band.size, source), np.zeros(band.size), np.zeros(band.size, dtype=complex))
+    notch.noise = model.Noise(lna, np.full(band.size, 1e-30), z_notch, 16, 32)
+    lna_factor, _ = notch.noise_factors(16, 32)
+    np.testing.assert_allclose(lna_factor, 1 / share, rtol=1e-9)
+    assert np.all(share < 0.9)
+
+
+def test_lna_noise_terms_are_solved_from_four_ends():
+    notch = rlc_model(0.25e-12)
+    band = np.linspace(3.1e9, 4.8e9, 5)
+    truth = model.LnaNoise(band, np.full(band.size, 4e-18), np.full(band.size, 9e-16), np.full(band.size, 2e-17 - 3e-17j))
+    ends = [np.inf, 1e-3 + 1 / (2j * np.pi * band * 100e-12), 20 + 1 / (2j * np.pi * band * 100e-12), 1 / (2j * np.pi * band * 0.3e-12)]
+    spectra = [np.sqrt(truth.density(notch.lna, end)) for end in ends]
+    solved = model.lna_noise(notch.lna, band, ends, spectra)
+    np.testing.assert_allclose(solved.open, truth.open, rtol=1e-6)
+    np.testing.assert_allclose(solved.x, truth.x, rtol=1e-6)
+    np.testing.assert_allclose(solved.cross, truth.cross, rtol=1e-6)
+    with pytest.raises(ModelError):
+        model.lna_noise(notch.lna, band, ends[:3], spectra[:3])
+    with pytest.raises(ModelError):
+        model.lna_noise(notch.lna, band, ends, spectra[:3] + [np.full(band.size, np.nan)])
+
+
+def test_noise_of_other_codes_is_refused():
+    notch = rlc_model(0.25e-12)
+    band = np.linspace(4.3e9, 4.8e9, 6)
+    z_notch = notch.notch_impedance(band, 16, 32, True)
+    notch.noise = model.Noise(divider_noise(band, 1e-9, None), np.full(band.size, 1e-9), z_notch, 16, 32)
+    with pytest.raises(ModelError):
+        notch.noise_factors(31, 43)
+    with pytest.raises(ModelError):
+        model.Noise(None, np.full(band.size, 1e-9), z_notch, 16, 32)
+
+
+def test_notch_off_uses_the_lna_without_the_draw():
+    notch = rlc_model(0.25e-12)
+    halved = model.Lna(GRID, 0.5 * notch.lna.gain, 0.5 * notch.lna.injection, notch.lna.x_gain, notch.lna.z_x)
+    frequencies = np.array([5.0e9])
+    on = notch.output(frequencies, 0, 32, True)
+    off = notch.output(frequencies, 0, 32, False)
+    shifted = model.Model(notch.l1, notch.l2, notch.tank, notch.dac, notch.lna, halved)
+    np.testing.assert_allclose(shifted.output(frequencies, 0, 32, True), on, rtol=1e-12)
+    np.testing.assert_allclose(shifted.output(frequencies, 0, 32, False), 0.5 * off, rtol=1e-12)
 
 
 def test_coil_from_impedance():
@@ -151,11 +217,11 @@ def test_coil_from_impedance():
 @pytest.mark.parametrize(
     "inductance, quality",
     [
-        (None, np.full(141, 5.0)),
-        (np.full(140, INDUCTANCE), np.full(141, 5.0)),
-        (np.full(141, INDUCTANCE), np.full(141, np.nan)),
-        (np.full(141, -INDUCTANCE), np.full(141, 5.0)),
-        (np.full(141, INDUCTANCE), np.zeros(141)),
+        (None, np.full(101, 5.0)),
+        (np.full(100, INDUCTANCE), np.full(101, 5.0)),
+        (np.full(101, INDUCTANCE), np.full(101, np.nan)),
+        (np.full(101, -INDUCTANCE), np.full(101, 5.0)),
+        (np.full(101, INDUCTANCE), np.zeros(101)),
     ],
 )
 def test_garbled_coil_figures_fail(inductance, quality):
@@ -179,7 +245,7 @@ def test_garbled_tank_and_dac_figures_fail():
     with pytest.raises(ModelError):
         model.Dac(np.r_[0.0, np.linspace(0.5e-3, 1.5e-3, 63)])
     with pytest.raises(ModelError):
-        model.Lna(GRID, np.ones(141), np.ones(141), np.ones(141), None)
+        model.Lna(GRID, np.ones(101), np.ones(101), np.ones(101), None)
 
 
 def test_a_frequency_off_the_block_grid_fails():
@@ -187,7 +253,7 @@ def test_a_frequency_off_the_block_grid_fails():
     with pytest.raises(ModelError):
         notch.output(np.array([7.5e9]), 0, 32, True)
     with pytest.raises(ModelError):
-        model.Coil(GRID[::-1], np.full(141, INDUCTANCE), np.full(141, 5.0))
+        model.Coil(GRID[::-1], np.full(101, INDUCTANCE), np.full(101, 5.0))
 
 
 @pytest.mark.parametrize("text, value", [("1.7n", 1.7e-9), ("10f", 10e-15), ("1meg", 1e6), ("2.5", 2.5), ("3e-3", 3e-3), ("20fF", 20e-15)])

@@ -14,6 +14,10 @@ rload bufout 0 50 noisy=0
 vsrc emf 0 dc 0 ac 1
 iinj 0 x dc {i_x} ac 0
 
+* noiseless end at x for the noise runs, open unless altered
+rterm x xterm {r_term} noisy=0
+cterm xterm 0 {c_term}
+
 vsup vdd 0 {vdd}
 vsupb vddb 0 {vddb}
 vsupm vddm 0 {vdd}

@@ -303,3 +303,55 @@ CI run of commit 3d1c03f) cap code 16 sits at 5.413 GHz and cap code 31 at 4.899
 4.5 % lower, with working codes 41 and 43. The extracted core also needs about a sixth more tail
 current. Its cause was not isolated. The bank was sized on the extracted netlist, so the schematic
 alone no longer covers the band.
+
+## The notch model
+
+The model (gienotch/model.py) composes the notch from blocks simulated alone at the corner of the
+run, by the model bench (`python3 -m gienotch.bench model`, block decks in benches/model/). Each
+coil is read as L and Q against frequency from its own .ac. The tank is read as a two-port between
+a and b, each to ground, with its own DAC and reference on the tail and both ports held at their dc
+levels in the chain: its admittance matrix for every cap code at DAC midscale, and the change of
+that matrix at cap code 16 for every eighth DAC code and code 63. The bank and the pair sit on the
+same ports, so their admittances add, and the pair is taken linear in tail current between the
+codes read. The DAC's current for every code comes from operating points of the same deck. The
+LNA, with its buffer, mixer and wire loads, is read as a two-port at x, once with the notch's
+midscale dc draw on x and once with none (the notch off): the output and v(x) for a unit emf, and
+again for a unit current into x.
+
+The notch impedance at x is then
+
+    Z_n = Z_L1 + 1 / (Y11 - Y12 Y21 / (Y22 + 1 / Z_L2))
+
+with the wire estimates at a and b added to Y11 and Y22, and the output for a unit emf is
+
+    v_out = H_emf - H_x K_x / (Z_n + Z_x)
+
+where H_emf and K_x are the output and v(x) for the emf, and H_x and Z_x those for a current
+into x. The tester's procedure runs on this output unchanged.
+
+For the noise, the LNA's output noise is read with four noiseless ends at x (open, a 100 pF short,
+20 ohm and 0.3 pF). With an end Z at x the output noise is v_o + c v_x with c = -H_x / (Z + Z_x),
+so the four densities give |v_o|^2, |v_x|^2 and their cross-spectrum, and the LNA's noise is then
+taken at c = -H_x / (Z_n + Z_x). The whole notch block gives its open-circuit noise at x, and its
+short-circuit current noise i_n^2 = v_oc^2 / |Z_n|^2 reaches the output through the same divider as
+the signal. Both are referred to the notch-on gain and a 290 K source.
+
+The bench compares the model's midscale centre with .ac of the extracted chain at all 32 cap codes
+(a window of 5 % round the model's centre on the tester's grid, or the whole sweep where the dip
+is not inside it), and the working codes at cap codes 0, 16 and 31, where the chain's comes from
+the fast DAC search at the chain's centre. It writes the model's 32 by 64 predictions
+(model_predictions.csv: the centre at each DAC code with its depth there, and the reading and depth
+at the cap code's trim centre), its trims with the chain's centres (model_trims.csv) and the DAC
+currents (model_dac.csv) into its run folder.
+
+## Model with an ideal tail sink
+
+The first model read the tank with an ideal current sink on its tail and only the 20 fF wire
+estimate there. At tt it put the centres 0.11 to 0.22 % above the chain and the working codes 1 to
+2 above, and its notch impedance differed from the whole notch block by up to 36 % in the band
+(real part -24 ohm against +11 ohm at 3 GHz) and 43 % at 7 GHz. With an ideal sink the tail
+floats for the common mode, while the DAC's sinks and switches load it, and the pair's drain and
+source capacitances then reach ground through different paths. The tank is now read with its own
+DAC and reference on the tail. At tt the centres then lie within 0.003 % of the chain, the working
+codes agree, and the composed impedance lies within 0.05 % of the whole notch in the band and 2.7 %
+over the sweep (the largest gap sits at the resonance, where |Z_n| is a few ohms).
