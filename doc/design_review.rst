@@ -392,3 +392,91 @@ The DAC's smallest step was 0.92 to 0.93 LSB and its span 2.82 to 2.84 at all fo
 came back to its operating point 10 us after power-up at all four. The fifth crossing, ff at
 85 C and 1.32 V, is held by the project rows depth_fast_hot and trim_codes_fast_hot, and its
 code-63 ring is listed in signoff/pending (R3.2).
+
+Review of the notch model
+-------------------------
+
+The model and its block runs were reviewed by a reviewer with no part in them, at commit 96063f9,
+against circuit theory and against runs of the extracted chain: the midscale centres of the
+transistor sweep at all four corners, .noise of the chain split by device, and direct block runs
+through the same header and netlist. The reviewer found the two-port composition, the port-current
+signs, the LNA's two-port terms, the sum of bank and pair, the pair's interpolation against tail
+current (at most 0.05 code when read at every eighth code), port a's dc level (at most 0.16 code),
+the notch's own noise (within 0.1 % of the chain) and the DAC currents sound. The findings below
+were then answered, and the figures after each fix are from ``signoff sim`` of the model bench at
+tt on commit f40546b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The model_fc row holds the largest gap over the 32 cap codes, but the bench compared cap
+       codes 0, 16 and 31 only. With cap bits 0 and 2 swapped in the model's bank the figure stayed
+       at 0.003 % while cap code 4 lay 3.2 % off the transistor sweep.
+     - serious
+     - The chain's midscale centre is now read at all 32 cap codes, on the tester's grid within
+       5 % of the model's centre, and over the whole sweep where the dip is not inside that window.
+       Largest gap 0.0035 % at tt.
+     - Row ``model_fc`` at every corner.
+   * - R4.2
+     - The model's noise figure was optimistic at every corner: 3.09 against 3.41 dB at tt (cap
+       code 16, code 41), 4.04 against 4.50 dB at ss_hot, because the LNA's noise was taken with x
+       open, while the notch at x lets the cascode's noise through.
+     - serious
+     - The LNA's output noise is read with four noiseless ends at x and split into two correlated
+       sources, then taken at the notch's impedance and referred to the notch-on gain. The model
+       now gives 3.42 dB at tt.
+     - ``nf_model_db`` of the model bench, and a unit test that solves known terms back.
+   * - R4.3
+     - No figure checked the pair against the transistors: at midscale its change is zero, so the
+       centres read the bank only. With the pair's change reversed in sign the model's working codes
+       fell to 29, 24 and 22 against the chain's 35, 41 and 43, and every row still passed.
+     - serious
+     - New project row ``model_code_gap`` (at most 1 code) between the model's working code and
+       the chain's at cap codes 0, 16 and 31. The chain's code is walked from the model's until
+       both neighbours read higher, so a wrong model costs readings, not the answer. Gap 0 at tt.
+     - Row ``model_code_gap`` at every corner.
+   * - R4.4
+     - In model_predictions.csv each row's centre was the centre at its own DAC code, but its depth
+       and output were taken at the cap code's midscale centre, with nothing to say so (35.5 dB
+       against 40.8 dB at its own centre, cap code 16, code 41, tt).
+     - minor
+     - The file now holds both, named: the centre and depth at each code's own dip, and the trim
+       centre with the depth and reading there.
+     - Unit test on the series RLC model.
+   * - R4.5
+     - The notch-off trace used the LNA with the midscale dc draw on x, while with en low the chain
+       draws 0.4 uA, so every model depth read about 0.2 dB high.
+     - minor
+     - The LNA is read a second time with no draw, and that two-port gives the notch-off output.
+     - Unit test of the off output.
+   * - R4.6
+     - The block runs left no log, because the chain's reader emptied ngspice.log after them, and
+       their transient fallbacks were never reported.
+     - minor
+     - Each block writes model_BLOCK.log in the run folder, and the bench prints the fallbacks of
+       each block.
+     - Reading of the run folder.
+   * - R4.7
+     - The model accepts a DAC that is not monotonic.
+     - minor
+     - Not changed. Monotonicity has its own locked rows on the chain, and the pair is taken
+       against current sorted by value, so a non-monotonic DAC is still modelled as it is.
+     - Rows ``dac_monotonic`` and ``dac_monotonic_mismatch``.
+   * - R4.8
+     - The noise factors could be asked for at codes other than those of the notch's noise run.
+     - minor
+     - Refused.
+     - Unit test.
+   * - R4.9
+     - A note labelled the whole tank's G_ab at three DAC codes as the pair's, and the design notes
+       named every fourth DAC code while the bench read every eighth.
+     - minor
+     - Both reworded.
+     - Reading.

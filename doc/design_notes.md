@@ -310,10 +310,13 @@ The model (gienotch/model.py) composes the notch from blocks simulated alone at 
 run, by the model bench (`python3 -m gienotch.bench model`, block decks in benches/model/). Each
 coil is read as L and Q against frequency from its own .ac. The tank is read as a two-port between
 a and b, each to ground, with its own DAC and reference on the tail and both ports held at their dc
-levels in the chain: its admittance matrix for every cap code at DAC midscale, and the change of
-that matrix at cap code 16 for every eighth DAC code and code 63. The bank and the pair sit on the
+levels in the chain: its admittance matrix at cap code 16 and DAC midscale, and the change of that
+matrix for every eighth DAC code and code 63. The DAC's current for every code comes from operating
+points of the same deck. The bank's change with cap code is read from the tank alone, with an
+ideal sink at the midscale current on its tail, because an operating point with the DAC costs four
+times one of the tank alone and the bank does not touch the tail. The bank and the pair sit on the
 same ports, so their admittances add, and the pair is taken linear in tail current between the
-codes read. The DAC's current for every code comes from operating points of the same deck. The
+codes read. The
 LNA, with its buffer, mixer and wire loads, is read as a two-port at x, once with the notch's
 midscale dc draw on x and once with none (the notch off): the output and v(x) for a unit emf, and
 again for a unit current into x.
