@@ -358,3 +358,14 @@ source capacitances then reach ground through different paths. The tank is now r
 DAC and reference on the tail. At tt the centres then lie within 0.003 % of the chain, the working
 codes agree, and the composed impedance lies within 0.05 % of the whole notch in the band and 2.7 %
 over the sweep (the largest gap sits at the resonance, where |Z_n| is a few ohms).
+
+## Code 63 at ff, 85 C, 1.32 V, three attempts
+
+At this crossing the working codes are lowest, and the ring at code 63 and cap code 0 is still
+above 10 % of its peak at the end of the 20 ns run (`signoff sim` of ring63 there). Code 63 stays
+stable while the working code at the highest centre is 30 or more (the budget above). Three
+changes were tried, each listed in the variants table of the rework: a 0.2 um pair, which left
+no working code at ff, 85 C, 1.08 V; a DAC reference raised by 19 %, which moved the working codes
+at ff_cold down to 24 to 28, where code 63 oscillated; and the cascode gate on its own pin, which
+was kept and raised the working codes at ff_cold from 29 to 32 up to 33 to 36. With it the working
+codes at ff, 85 C, 1.32 V are 28, 32 and 33, the best figure, and the row stays open.
