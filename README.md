@@ -140,11 +140,16 @@ On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 | `make run` | installs the Python packages, builds the drawn core, trims one die at typical with the tester procedure and measures the blocker rejection, then prints a table of centre, working code, depth and rejection for each trimmed cap code |
 | `make check` | installs the Python packages, runs the Python tests, builds the drawn core, then runs `signoff run` whole on signoff/notch_tank.toml, signoff/notch_dac.toml and signoff/gienotch.toml, and prints signoff/pending |
 
-`make layout` builds the GDS of the drawn core into build/. `make desense` runs the desense bench
-at typical, and `make sweep` (with `CORNER=ss_hot`, for example) runs the tester procedure over
-all 32 cap codes on transistors and lists the misses. Both use benches/targets.toml, which adds
-these long runs to the chain's configuration and which CI leaves out. `.ci/run` installs what it
-needs and runs `make check`.
+`make layout` builds the GDS of the drawn core into build/. Three longer runs are make targets
+that CI leaves out, on benches/targets.toml, which adds them to the chain's configuration:
+
+| Command | What it does |
+|---|---|
+| `make -j4 sweep` | the full tester procedure over all 32 cap codes on the extracted chain at each corner, with the misses listed (25 to 50 minutes a corner on one core) |
+| `make -j5 datasheet` | the model at each corner and the datasheet's traces at tt, then the plots in doc/ from those runs and from `make sweep` |
+| `make desense` | the blocker level for 1 dB of desense at tt, notch on and off |
+
+`.ci/run` installs what it needs and runs `make check`.
 
 ## Sign-off
 
@@ -161,12 +166,12 @@ signoff/pending, which holds each row not yet met and each part not yet built, w
 |---|---|
 | circuits/ | one block a file: coil, lna, notch_tank, notch_dac, notch_ref, notch, buffer, mixer_iq and the top gienotch |
 | layout/ | the klayout.db scripts of notch_tank and notch_dac, and the PNG renderer |
-| benches/ | ngspice decks; chain.sp holds the chain with its loads, supplies, bias sources and code pins |
-| gienotch/ | the tester procedure, the transistor reader, the measurements and the command benches |
+| benches/ | ngspice decks; chain.sp holds the chain with its loads, supplies, bias sources and code pins, and model/ the model's block decks |
+| gienotch/ | the tester procedure and its fast mode, the transistor reader, the measurements, the command benches, the notch model with its block runs, and the plot script |
 | tests/ | Python tests; tests/cases/ holds the test circuits and data the project wrote, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes and the layout pictures |
+| doc/ | the datasheet with its plots, the design review, the design notes and the layout pictures |
 
 Tools used: ngspice 45 (with its shared library for the transistor reader), the IHP SG13G2 kit,
 KLayout's Python module, `signoff` (with Magic and netgen for extraction and LVS), Python 3 with
-numpy and pytest.
+numpy, matplotlib and pytest.
