@@ -75,16 +75,17 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit e794e2f with an empty
-HOME, on 8 cores. Later runs on clean clones of commits 3d1c03f and 839cee5, whose circuits,
-benches and sign-off configurations are those of e794e2f, gave the same figures. In every row the
-core (notch_tank and notch_dac) is simulated from its capacitance extraction by Magic, and the other
-blocks from their schematics with estimated wire loads. signoff's table labels these rows "met on
-the schematic", while its notes name the five blocks simulated from their SPICE netlists and each
-run's cells file holds the core as extracted. Corners are those of the
-specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
-(1.32 V, -20 C), with the matching resistor and capacitor corners. In-band rows run at cap code 16,
-DAC midscale and en high. No figure comes from a model.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit fca6c49 with an empty
+HOME, on 8 cores. The chain's figures are those of the earlier runs on e794e2f, 3d1c03f and
+839cee5, whose circuits are the same. In every row the core (notch_tank and notch_dac) is simulated
+from its capacitance extraction by Magic, and the other blocks from their schematics with estimated
+wire loads. signoff's table labels these rows "met on the schematic", while its notes name the five
+blocks simulated from their SPICE netlists and each run's cells file holds the core as extracted.
+Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+85 C) and ff_cold (1.32 V, -20 C), with the matching resistor and capacitor corners. In-band rows
+run at cap code 16, DAC midscale and en high. The datasheet (doc/datasheet.md) gives the same
+figures with their minimum and maximum, the model's figures, the calibration table of the tester
+over all 32 cap codes, the trim procedure's readings in both modes, and the plots.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -118,17 +119,31 @@ The drawn blocks passed their own configurations in the same run: notch_tank (19
 zero DRC errors, an LVS match and a tuning ratio of 1.27 between its series resonances at cap codes 0 and 31, and notch_dac (26,022 um2) with zero DRC errors, an LVS match and
 a smallest step of 0.92 LSB, each at all four corners. Both layouts are pictured in doc/.
 
-The run ended SIGNOFF PASS for notch_tank and notch_dac. For gienotch it failed on one item, a
-pending row for the desense stretch row under which nothing failed, which was then removed from
-signoff/pending, and the runs on 3d1c03f and 839cee5 ended SIGNOFF OPEN for gienotch with only the
-model rows open. The desense row is a make target (`make desense`) and is not run in CI. A run
-of it at tt on the same circuits (`signoff sim benches/targets.toml desense`, 873 s of CPU) gave an
+The model of the notch, built from block runs at each corner, agreed with the extracted chain in
+the same run:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Cap codes given a working code by the procedure on the model | 32 | 32 | 32 | 32 | 32 |
+| Largest centre gap to the chain over 32 cap codes, midscale (%) | at most 2 | 0.0035 | 0.0040 | 0.0047 | 0.0038 |
+| Working-code gap to the chain, cap codes 0, 16 and 31 (project row) | at most 1 | 0 | 0 | 0 | 0 |
+| Working-code gap of the fast procedure to the full one on the model, 32 cap codes (project row) | at most 1 | 0 | 0 | 0 | 0 |
+
+On the extracted chain at tt the fast procedure found the same working codes as the full one at
+cap codes 0, 16 and 31 (35, 41 and 43) with 148, 147 and 153 readings against 1,027 each (project
+row fast_code_gap).
+
+The run ended SIGNOFF PASS for notch_tank, notch_dac and gienotch. The three planted faults were
+caught: the DAC's dump switches on the true bit line and the tank pair's missing via by LVS, the
+cascode gate's decoupling on the pin side of its filter resistor by s21_4g (4.0 to 6.1 dB), and a
+coil series loss scaled per 1 nH instead of 2 nH by model_codes (3 to 20 cap codes). signoff/pending
+holds one project row, code 63 at ff, 85 C, 1.32 V, a crossing that no locked corner reaches, with
+its three recorded attempts. The desense stretch row is a make target and is not run in CI. A run
+of it at tt on the same circuits (`signoff sim benches/targets.toml desense`, 1,012 s of CPU) gave an
 improvement of 1.76 dB against the stretch goal of 8 dB, which is missed and gates nothing. The
-model rows stay open, because the model is not built yet. The gienotch spec check took 955 s of
-wall time, and the whole run 1,062 s (17.7 minutes) on 8 cores. The run on 839cee5 took 1,035 s
-of wall time on 8 cores, with another simulation sharing the machine for its first minutes, and
-121 minutes of CPU time (119.8 user, 1.2 system), which puts a run on a 2-core machine near one
-hour.
+gienotch spec check took 937 s of wall time, its faults 279 s, and the whole run 1,331 s (22
+minutes) on 8 cores with 136 minutes of CPU time (134.6 user, 1.4 system), which puts a run on a
+2-core machine near 70 minutes.
 
 ## Set-up and use
 
