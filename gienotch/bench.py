@@ -303,8 +303,6 @@ def run_sweep():
     finish(reader)
 
 
-MODEL_CODES = (0, 16, 31)
-
 # the chain's dip is looked for within 5 % of the model's centre, and over the whole sweep if it is not there
 CHAIN_WINDOW = 0.05
 
@@ -341,7 +339,7 @@ def local_working_code(reader, cap_code, centre, guess):
         code = best
 
 
-def chain_figures(guesses, working_guesses, codes=MODEL_CODES):
+def chain_figures(guesses, working_guesses, codes=TRIM_CODES):
     """Midscale centres of the chain at every cap code, and its working codes at a few, walked from the model's."""
     reader = open_reader("model_chain")
     off = reader.sweep(0, procedure.MIDSCALE, False, procedure.SWEEP)
@@ -422,16 +420,14 @@ def run_model():
     notch = model.Model(coils[parts["xl1"]], coils[parts["xl2"]], tank, dac, lna, lna_off)
 
     # tester procedure on the model, both modes
-    prediction = model.predict(notch)
+    counter = procedure.CountingReader(model.Reader(notch))
+    trims, fast = [], []
+    for cap_code in range(model.CAP_CODES):
+        full, readings, quick, quick_readings = both_modes(counter, cap_code)
+        trims.append(full)
+        fast.append((quick, readings, quick_readings))
+    prediction = model.predict(notch, trims=trims)
     figure("codes_found", prediction.codes_found)
-    fast = []
-    for trim in prediction.trims:
-        counter = procedure.CountingReader(model.Reader(notch))
-        procedure.trim(counter, trim.cap_code)
-        readings = counter.readings
-        counter.reset()
-        quick = procedure.fast_trim(counter, trim.cap_code)
-        fast.append((quick, readings, counter.readings))
     write_predictions(here / "model_predictions.csv", prediction)
     write_columns(here / "model_dac.csv", {"dac_code": np.arange(model.DAC_CODES), "current_a": dac.currents})
 
@@ -466,7 +462,7 @@ def run_model():
     note(f"coil {parts['xl1'] * 1e9:.2f} nH: L {coil.imag / (2 * math.pi * at) * 1e9:.4f} nH, Q {coil.imag / coil.real:.3f} at 5.5 GHz")
     for text in notes:
         note(text)
-    for code in MODEL_CODES:
+    for code in TRIM_CODES:
         capacitance, conductance = tank.series(at, code, procedure.MIDSCALE)
         note(f"tank at cap code {code}, dac midscale: C_ab {capacitance[0] * 1e15:.2f} fF, G_ab {conductance[0] * 1e3:+.4f} mS at 5.5 GHz")
     for code in (0, procedure.MIDSCALE, 63):
@@ -484,7 +480,7 @@ def run_model():
     # model against transistors
     errors = [abs(centre_error(trim.centre, centres[trim.cap_code])) for trim in prediction.trims]
     gaps = []
-    for code in MODEL_CODES:
+    for code in TRIM_CODES:
         trim = prediction.trims[code]
         error = centre_error(trim.centre, centres[code])
         chain_code = working.get(code)
@@ -508,28 +504,33 @@ def run_model():
     note("\n".join(model_table(prediction, fast, centres)))
 
 
+def both_modes(counter, cap_code):
+    """Full and fast procedure on one cap code, with the readings each takes."""
+    counter.reset()
+    full = procedure.trim(counter, cap_code)
+    readings = counter.readings
+    counter.reset()
+    quick = procedure.fast_trim(counter, cap_code)
+    return full, readings, quick, counter.readings
+
+
 def run_fast():
     """Full and fast procedure on the same die, with the readings each takes."""
     counter = procedure.CountingReader(open_reader("fast"))
     lines = ["| Cap code | Working code | Readings | Fast working code | Fast readings |", "|---|---|---|---|---|"]
     gaps = []
     for code in TRIM_CODES:
-        counter.reset()
-        full = procedure.trim(counter, code)
-        readings = counter.readings
-        counter.reset()
-        quick = procedure.fast_trim(counter, code)
+        full, readings, quick, quick_readings = both_modes(counter, code)
         if not full.found or not quick.found:
             raise TraceError(f"cap code {code}: the full mode gives {full.working_code}, the fast mode {quick.working_code}")
         gaps.append(abs(quick.working_code - full.working_code))
-        lines.append(f"| {code} | {full.working_code} | {readings} | {quick.working_code} | {counter.readings} |")
-        figure(f"fast_readings_c{code}", counter.readings)
+        lines.append(f"| {code} | {full.working_code} | {readings} | {quick.working_code} | {quick_readings} |")
+        figure(f"fast_readings_c{code}", quick_readings)
     figure("code_gap", max(gaps))
     finish(counter.reader)
     note("\n".join(lines))
 
 
-CURVE_CODES = (0, 16, 31)
 CURVES = np.linspace(2.0e9, 7.0e9, 501)
 NOISE_CURVES = np.linspace(2.5e9, 7.0e9, 91)
 
@@ -543,8 +544,7 @@ def write_columns(path, columns):
 def run_curves():
     """Traces for the datasheet: the chain's match, gain and noise with the notch on and off, and the trimmed notch."""
     reader = open_reader("curves")
-    reader.output = "v(bufout)"
-    results = trim_all(reader, CURVE_CODES)
+    results = trim_all(reader, TRIM_CODES)
     missing = [result.cap_code for result in results if not result.found]
     if missing:
         raise TraceError(f"cap codes {missing} have no working code, so their curves cannot be drawn")

@@ -55,19 +55,11 @@ class Block(spice.Reader):
     def __init__(self, name, params, folder):
         lines = spice.environment_deck(sources=(), title=f"gienotch model block {name}", chain=DECKS / f"{name}.sp", params=params)
         (Path(folder) / f"model_{name}.sp").write_text("\n".join(lines) + "\n")
-        self.engine = spice._Engine.get()
-        self.log = Path(folder) / f"model_{name}.log"
-        self.log.write_text("")
+        log = Path(folder) / f"model_{name}.log"
+        log.write_text("")
+        super().__init__(lines, output=None, log=log)
         self.name = name
         self.sources = {}
-        self.saved = []
-        self.fallbacks = 0
-        if self.engine.loaded:
-            self.engine.command("destroy all")
-            self.engine.command("remcirc")
-            self.engine.loaded = False
-        self._write_log([f"* block {name}"] + self.engine.load(lines))
-        self.engine.loaded = True
 
     def set_sources(self, **values):
         for name, value in values.items():
@@ -89,13 +81,13 @@ class Block(spice.Reader):
             self.engine.command(f"alter @{name}[acmag] = {value:.9g}")
 
     def set_cap(self, code):
-        self.set_sources(**{source: (code >> bit) & 1 for bit, source in enumerate(spice.CAP_SOURCES)})
+        self.set_sources(**spice.pin_levels(cap_code=code))
 
     def set_dac(self, code):
-        self.set_sources(**{source: (code >> bit) & 1 for bit, source in enumerate(spice.DAC_SOURCES)})
+        self.set_sources(**spice.pin_levels(dac_code=code))
 
     def set_enable(self, enable):
-        self.set_sources(**{spice.ENABLE_SOURCE: int(bool(enable))})
+        self.set_sources(**spice.pin_levels(enable=enable))
 
 
 def circuit_values():

@@ -322,10 +322,13 @@ class Prediction:
         return sum(trim.found for trim in self.trims)
 
 
-def predict(model: Model, frequencies=procedure.SWEEP):
-    """Procedure on every cap code, and the centre, depth and output of every pair of codes."""
+def predict(model: Model, frequencies=procedure.SWEEP, trims=None):
+    """Procedure on every cap code, unless its trims are given, and the centre, depth and output of every pair of codes."""
     reader = Reader(model)
-    trims = [procedure.trim(reader, cap_code, frequencies) for cap_code in range(CAP_CODES)]
+    if trims is None:
+        trims = [procedure.trim(reader, cap_code, frequencies) for cap_code in range(CAP_CODES)]
+    if [trim.cap_code for trim in trims] != list(range(CAP_CODES)):
+        raise ModelError("the trims given are not those of cap codes 0 to 31 in order")
     off = reader.sweep(0, procedure.MIDSCALE, False, frequencies)
 
     shape = (CAP_CODES, DAC_CODES)

@@ -90,6 +90,18 @@ def environment_deck(sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain", 
     )
 
 
+def pin_levels(cap_code=None, dac_code=None, enable=None):
+    """Levels of the unit sources behind the code and enable pins, for the codes given."""
+    levels = {}
+    if enable is not None:
+        levels[ENABLE_SOURCE] = int(bool(enable))
+    if cap_code is not None:
+        levels.update({name: (cap_code >> bit) & 1 for bit, name in enumerate(CAP_SOURCES)})
+    if dac_code is not None:
+        levels.update({name: (dac_code >> bit) & 1 for bit, name in enumerate(DAC_SOURCES)})
+    return levels
+
+
 KIT_MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
 KIT_CAPACITORS = ("cap_cmim",)
 
@@ -330,8 +342,9 @@ class Reader:
             self.engine.loaded = False
         self._write_log(self.engine.load(lines))
         self.engine.loaded = True
-        self.engine.command(f"save {self._node(output)}")
-        self.saved = [self._node(output)]
+        self.saved = []
+        if output:
+            self.save(output)
 
     @staticmethod
     def _node(name):
@@ -362,11 +375,10 @@ class Reader:
         return plot
 
     def save(self, *names):
-        for name in names:
-            node = self._node(name)
-            if node not in self.saved:
-                self.saved.append(node)
-        self.engine.command("save " + " ".join(self.saved))
+        new = [node for node in dict.fromkeys(map(self._node, names)) if node not in self.saved]
+        if new:
+            self.saved += new
+            self.engine.command("save " + " ".join(self.saved))
 
     def set_codes(self, cap_code, dac_code, enable):
         if not 0 <= cap_code < 32 or not 0 <= dac_code < 64:
@@ -374,10 +386,7 @@ class Reader:
         state = (cap_code, dac_code, bool(enable))
         if state == self.state:
             return
-        values = {ENABLE_SOURCE: int(bool(enable))}
-        values.update({name: (cap_code >> bit) & 1 for bit, name in enumerate(CAP_SOURCES)})
-        values.update({name: (dac_code >> bit) & 1 for bit, name in enumerate(DAC_SOURCES)})
-        for name, value in values.items():
+        for name, value in pin_levels(cap_code, dac_code, enable).items():
             self.engine.command(f"alter {name} dc = {value}")
         self.state = state
 
@@ -399,27 +408,11 @@ class Reader:
 
     def _ac(self, cap_code, dac_code, enable, frequencies):
         self.set_codes(cap_code, dac_code, enable)
-        plot = self._run(f"ac lin {frequencies.size} {frequencies[0]:.9e} {frequencies[-1]:.9e}")
-        scale = self.engine.vector(plot, "frequency").real
-        values = self.engine.vector(plot, self.output)
-        if scale.size != frequencies.size or not np.allclose(scale, frequencies, rtol=1e-9, atol=0):
-            raise SimulationError(f"{plot} holds {scale.size} points, not the {frequencies.size} asked for")
-        values = np.asarray(values, dtype=complex)
-        if not np.all(np.isfinite(values)):
-            raise SimulationError(f"{plot} holds non-finite values of {self.output}")
-        return values
+        return np.asarray(self.ac(frequencies, [self.output])[self.output], dtype=complex)
 
     def operating_point(self, cap_code, dac_code, enable, names):
         self.set_codes(cap_code, dac_code, enable)
-        self.save(*names)
-        plot = self._run("op")
-        result = {}
-        for name in names:
-            value = self.engine.vector(plot, name)
-            if value.size != 1 or not np.isfinite(value[0]):
-                raise SimulationError(f"operating point gave no finite {name}")
-            result[name] = float(np.real(value[0]))
-        return result
+        return self.op(names)
 
     def transient(self, cap_code, dac_code, enable, step, stop, names, max_step=None, method=None):
         self.set_codes(cap_code, dac_code, enable)
@@ -449,21 +442,16 @@ class Reader:
             raise SimulationError(f"{plot} holds {scale.size} points, not {frequencies.size}")
         return {name: self._finite(self.engine.vector(plot, self._node(name)), name) for name in names}
 
-    def dc(self, sweeps, names):
-        """Nested .dc over (source, start, stop, step) pairs, the first source innermost."""
-        self.save(*names)
-        plot = self._run("dc " + " ".join(f"{source} {start:.9g} {stop:.9g} {step:.9g}" for source, start, stop, step in sweeps))
-        points = int(np.prod([round((stop - start) / step) + 1 for _, start, stop, step in sweeps]))
-        values = {name: self._finite(self.engine.vector(plot, self._node(name)), name).real for name in names}
-        for name, value in values.items():
-            if value.size != points:
-                raise SimulationError(f"the dc sweep gave {value.size} points of {name}, not {points}")
-        return values
-
     def op(self, names):
         self.save(*names)
         plot = self._run("op")
-        return {name: float(self._finite(self.engine.vector(plot, self._node(name)), name).real[0]) for name in names}
+        result = {}
+        for name in names:
+            value = self._finite(self.engine.vector(plot, self._node(name)), name)
+            if value.size != 1:
+                raise SimulationError(f"operating point gave {value.size} values of {name}")
+            result[name] = float(value.real[0])
+        return result
 
     def noise(self, output, source, frequencies, vector="onoise_spectrum"):
         # a save list leaves the noise analysis nothing to write, so it is lifted for this run
