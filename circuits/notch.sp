@@ -1,7 +1,9 @@
 * q-enhanced series notch from the cascode source to the decoupled supply
-.subckt notch x vdd vss en c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 vb_pair vb_dac
+.subckt notch x vdd vss en c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 vb_pair vb_dac vb_cas
 xl1 x a coil l=1.7n
-xtank a b tail vdd vss en c0 c1 c2 c3 c4 vb_pair notch_tank
+* the bank's switch drivers run from the cascode gate's fixed level, so the switches' on-resistance,
+* and with it the loop loss, does not follow vdd; static cmos draws no current from that pin
+xtank a b tail vb_cas vss en c0 c1 c2 c3 c4 vb_pair notch_tank
 xl2 b vdd coil l=1.7n
 xdac tail vdd vss en d0 d1 d2 d3 d4 d5 iref notch_dac
 xref iref vdd vss en vb_dac vb_pair notch_ref

@@ -1,6 +1,6 @@
 * notch tank with an ideal sink on its tail, for the bank's change with cap code at a fixed pair bias
 .include ../levels.sp
-xtank a b tail vdd 0 en c0 c1 c2 c3 c4 vb_pair notch_tank
+xtank a b tail vb_cas 0 en c0 c1 c2 c3 c4 vb_pair notch_tank
 
 * tail wire estimate of the notch
 cwire_tail tail 0 {cwire_tail}
@@ -11,6 +11,8 @@ itail tail 0 dc {i_tail}
 
 vsup vdd 0 {vdd}
 rb_pair vb_pair vbs_pair 50
+rb_cas vb_cas vbs_cas 50
+vbs_cas vbs_cas 0 {vb_cas_v}
 vbs_pair vbs_pair 0 {vb_pair_v}
 
 * code pins as unit sources scaled to cmos levels, changed by alter; cap code 16

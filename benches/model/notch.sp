@@ -1,7 +1,7 @@
 * whole notch at the cascode source, held at its dc level through a large inductor, for its noise
 .include ../levels.sp
 .include ../../circuits/notch.sp
-xnotch x vdd 0 en c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 vb_pair vb_dac notch
+xnotch x vdd 0 en c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 vb_pair vb_dac vb_cas notch
 
 * 1 h carries the notch's dc draw and opens in the band
 vx xs 0 dc {v_x}
@@ -10,6 +10,8 @@ iinj 0 x dc 0 ac 1
 
 vsup vdd 0 {vdd}
 rb_pair vb_pair vbs_pair 50
+rb_cas vb_cas vbs_cas 50
+vbs_cas vbs_cas 0 {vb_cas_v}
 rb_dac vb_dac vbs_dac 50
 vbs_pair vbs_pair 0 {vb_pair_v}
 vbs_dac vbs_dac 0 {vb_dac_v}

@@ -1,6 +1,6 @@
 * notch tank with its dac and reference on the tail, both ports held at their dc levels in the chain
 .include ../levels.sp
-xtank a b tail vdd 0 en c0 c1 c2 c3 c4 vb_pair notch_tank
+xtank a b tail vb_cas 0 en c0 c1 c2 c3 c4 vb_pair notch_tank
 xdac dac_tail vdd 0 en d0 d1 d2 d3 d4 d5 iref notch_dac
 xref iref vdd 0 en vb_dac vb_pair notch_ref
 vtail tail dac_tail 0
@@ -14,6 +14,8 @@ vb b 0 dc {vdd} ac 0
 
 vsup vdd 0 {vdd}
 rb_pair vb_pair vbs_pair 50
+rb_cas vb_cas vbs_cas 50
+vbs_cas vbs_cas 0 {vb_cas_v}
 rb_dac vb_dac vbs_dac 50
 vbs_pair vbs_pair 0 {vb_pair_v}
 vbs_dac vbs_dac 0 {vb_dac_v}
