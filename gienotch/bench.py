@@ -290,6 +290,32 @@ def run_desense():
     finish(reader)
 
 
+# the notch costs the band most noise where it sits lowest, so the noise row takes the cap code nearest the
+# low end of the blocker band, trimmed as the tester would
+NOISE_TARGET_HZ = 5.15e9
+NOISE_BAND = np.linspace(3.1e9, 4.8e9, 171)
+
+
+def run_noise():
+    reader = open_reader("noise")
+    code = nearest_code(reader, NOISE_TARGET_HZ)
+    (result,) = trim_all(reader, (code,))
+    if not result.found:
+        raise TraceError(f"cap code {code}, nearest {NOISE_TARGET_HZ / 1e9} GHz, has no working code")
+    figure("cap_code", code)
+    figure("fc_ghz", result.centre / 1e9)
+    figure("working_code", result.working_code)
+
+    for prefix, enable in (("", True), ("_off", False)):
+        reader.set_codes(code, result.working_code, enable)
+        inoise, parts = reader.noise_parts("v(bufout)", "vsrc", NOISE_BAND)
+        figure(f"nf{prefix}_avg_db", measure.mean_noise_figure_db(NOISE_BAND, inoise))
+        for group, share in measure.noise_shares(parts).items():
+            figure(f"noise{prefix}_{group}_pct", share)
+
+    finish(reader)
+
+
 def run_sweep():
     reader = open_reader("sweep")
     results = trim_all(reader, range(32))
@@ -578,7 +604,10 @@ def run_curves():
     note("\n".join(trim_table(results)))
 
 
-BENCHES = {"model": run_model, "fast": run_fast, "curves": run_curves, "trim": run_trim, "ring": run_ring, "tones": run_tones, "desense": run_desense, "sweep": run_sweep}
+BENCHES = {
+    "model": run_model, "fast": run_fast, "curves": run_curves, "trim": run_trim, "ring": run_ring, "tones": run_tones,
+    "desense": run_desense, "noise": run_noise, "sweep": run_sweep,
+}
 
 
 def main(arguments):

@@ -126,16 +126,6 @@ def read_values(text):
     return pairs
 
 
-def read_values_file(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    pairs = read_values(path.read_text())
-    if not pairs:
-        raise MeasureError(f"{path} holds no 'name = value' line")
-    return pairs
-
-
 def single_value(pairs, name):
     found = {value for key, value in pairs if key == name}
     if not found:

@@ -38,16 +38,6 @@ def ac(folder):
     }
 
 
-def noise(folder):
-    figures = {}
-    for state, prefix in (("on", ""), ("off", "_off")):
-        block = _one_block(folder / f"noise_{state}.txt")
-        figures[f"nf{prefix}_avg_db"] = measure.mean_noise_figure_db(block.scale, block["inoise_spectrum"], *BAND)
-        shares = measure.noise_shares(measure.read_values_file(folder / f"noise_{state}_parts.txt"))
-        figures.update({f"noise{prefix}_{group}_pct": share for group, share in shares.items()})
-    return figures
-
-
 def _centre_traces(path, count):
     blocks = measure.read_wrdata(path)
     if len(blocks) != count:
@@ -139,7 +129,7 @@ def startup(folder):
     return {"tail_ratio": measure.tail_ratio(operating, end)}
 
 
-BENCHES = {"ac": ac, "noise": noise, "centre": centre, "dac": dac, "ring63": ring63, "startup": startup}
+BENCHES = {"ac": ac, "centre": centre, "dac": dac, "ring63": ring63, "startup": startup}
 
 
 def main(arguments):

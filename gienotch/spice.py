@@ -254,6 +254,8 @@ class _Engine:
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
 
         # keep the callbacks referenced, or ctypes frees them under ngspice
         self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(self._status), _EXIT(self._exit))
@@ -309,6 +311,12 @@ class _Engine:
     def plots(self):
         self.lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
         names, array = [], self.lib.ngSpice_AllPlots()
+        while array and array[len(names)]:
+            names.append(array[len(names)].decode())
+        return names
+
+    def vectors(self, plot):
+        names, array = [], self.lib.ngSpice_AllVecs(plot.encode())
         while array and array[len(names)]:
             names.append(array[len(names)].decode())
         return names
@@ -453,22 +461,56 @@ class Reader:
             result[name] = float(value.real[0])
         return result
 
-    def noise(self, output, source, frequencies, vector="onoise_spectrum"):
+    def _noise(self, output, source, frequencies, summary=""):
         # a save list leaves the noise analysis nothing to write, so it is lifted for this run
         self.engine.command("destroy all")
         self.engine.command("save all")
         self.saved = []
-        text = f"noise {output} {source} lin {frequencies.size} {frequencies[0]:.9e} {frequencies[-1]:.9e}"
+        text = f"noise {output} {source} lin {frequencies.size} {frequencies[0]:.9e} {frequencies[-1]:.9e}{summary}"
         self._write_log([f"> {text}"])
-        self._write_log(self.engine.command(text))
+        output = self.engine.command(text)
+        self._write_log(output)
+        if any("transient op" in line.lower() for line in output):
+            self.fallbacks += 1
+
+    def _spectrum(self, vector, frequencies):
         for plot in self.engine.plots():
             try:
                 spectrum = self.engine.vector(plot, vector)
             except SimulationError:
                 continue
-            if spectrum.size == frequencies.size:
-                return self._finite(spectrum, vector).real
-        raise SimulationError(f"the noise run left no {vector} of {frequencies.size} points")
+            scale = self.engine.vector(plot, "frequency").real
+            if scale.size != frequencies.size or not np.allclose(scale, frequencies, rtol=1e-9, atol=0):
+                raise SimulationError(f"{plot} holds {scale.size} points, not the {frequencies.size} asked for")
+
+            # ngspice reads an output node that is not in the circuit as a silent zero
+            spectrum = self._finite(spectrum, vector).real
+            if not np.all(spectrum > 0):
+                raise SimulationError(f"{vector} is not positive at every frequency, so the output was not read")
+            return spectrum
+        raise SimulationError(f"the noise run left no {vector}")
+
+    def noise(self, output, source, frequencies, vector="onoise_spectrum"):
+        self._noise(output, source, frequencies)
+        return self._spectrum(vector, frequencies)
+
+    def noise_parts(self, output, source, frequencies, vector="inoise_spectrum"):
+        """A noise spectrum, and the output and input noise of every device integrated over the sweep as (name, value) pairs."""
+        # ngspice names each device's noise only when it is given a summary interval
+        self._noise(output, source, frequencies, summary=" 1")
+        spectrum = self._spectrum(vector, frequencies)
+        for plot in self.engine.plots():
+            names = self.engine.vectors(plot)
+            if "onoise_total" not in names:
+                continue
+            pairs = []
+            for name in names:
+                value = self._finite(self.engine.vector(plot, name), name)
+                if value.size != 1 or np.iscomplexobj(value):
+                    raise SimulationError(f"the integrated noise {name} is not one real number")
+                pairs.append((name, float(value[0])))
+            return spectrum, pairs
+        raise SimulationError("the noise run left no integrated noise")
 
     def _finite(self, values, name):
         values = np.asarray(values)

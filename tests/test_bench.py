@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gienotch import bench, measure, procedure, spice
@@ -151,3 +152,60 @@ def test_fast_gap():
     assert bench.fast_gap(procedure.Trim(0, 5.5e9, 42, 30.0), found) == 2
     assert bench.fast_gap(found, procedure.Trim(0, reason="edge")) == 64
     assert bench.fast_gap(procedure.Trim(0, reason="edge"), procedure.Trim(0, reason="edge")) == 0
+
+
+def noise_centre(code):
+    return 1 / (2 * math.pi * math.sqrt(2e-9 * (0.4e-12 + 2e-15 * code)))
+
+
+def noise_figure_db(*ohms):
+    return 10 * math.log10(1 + 300.15 / 290 * 50 * sum(1 / value for value in ohms))
+
+
+@pytest.fixture
+def noise_chain(signoff, monkeypatch):
+    monkeypatch.setattr(spice, "CHAIN", CASES / "chain_noise.sp")
+    return signoff
+
+
+# the test notch spans 5.63 to 5.24 GHz, so targets inside it stand in for 5.15 GHz: code 17 lies 2.1 MHz above
+# 5.4 GHz and code 18 10.3 MHz below it, code 2 0.9 MHz below 5.6 GHz and code 1 13.0 MHz above it
+@pytest.mark.parametrize("target, code", [(5.4e9, 17), (5.6e9, 2)])
+def test_noise_bench_on_the_noise_chain(noise_chain, monkeypatch, capsys, target, code):
+    monkeypatch.setattr(bench, "NOISE_TARGET_HZ", target)
+    assert bench.main(["noise"]) == 0
+    values = dict(measure.read_values(capsys.readouterr().out))
+    assert values["cap_code"] == code
+    assert values["fc_ghz"] == pytest.approx(noise_centre(code) / 1e9, rel=2e-5)
+    assert values["working_code"] == 40
+
+    # notch on: the load, the tank's 100 ohm and the dac's 400 ohm; notch off: the load alone
+    assert values["nf_avg_db"] == pytest.approx(noise_figure_db(200, 100, 400), abs=0.01)
+    assert values["nf_off_avg_db"] == pytest.approx(noise_figure_db(200), abs=0.01)
+    assert values["noise_tank_pct"] == pytest.approx(400 / 7, abs=0.05)
+    assert values["noise_load_pct"] == pytest.approx(200 / 7, abs=0.05)
+    assert values["noise_dac_pct"] == pytest.approx(100 / 7, abs=0.05)
+    assert values["noise_off_load_pct"] == pytest.approx(100, abs=0.05)
+    assert values["noise_off_tank_pct"] == pytest.approx(0, abs=0.05)
+    assert values["noise_m1_pct"] == 0
+    assert (noise_chain / "noise.sp").is_file()
+
+
+def test_noise_bench_fails_without_a_working_code(noise_chain, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "NOISE_TARGET_HZ", 5.4e9)
+    monkeypatch.setattr(procedure, "find_working_code", lambda readings: (None, "the smallest output lies on the DAC edge at code 63"))
+    assert bench.main(["noise"]) == 1
+    output = capsys.readouterr()
+    assert "nf_avg_db" not in output.out
+    assert "cap code 17, nearest 5.4 GHz, has no working code" in output.err
+
+
+def test_noise_bench_fails_without_device_noise(noise_chain, monkeypatch, capsys):
+    def bare(reader, output, source, frequencies, vector="inoise_spectrum"):
+        return np.full(frequencies.size, 1e-9), [("onoise_total", 1e-5), ("inoise_total", 2e-5)]
+
+    monkeypatch.setattr(spice.Reader, "noise_parts", bare)
+    assert bench.main(["noise"]) == 1
+    output = capsys.readouterr()
+    assert "noise_tank_pct" not in output.out
+    assert "no device contributions" in output.err

@@ -58,42 +58,6 @@ def test_ac_missing_and_garbled(tmp_path, monkeypatch, capsys):
     assert status == 1 and not figures
 
 
-def noise_files(folder, factor_on, factor_off):
-    frequency = np.linspace(3e9, 5e9, 41)
-    unit = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
-    for state, factor in (("on", factor_on), ("off", factor_off)):
-        write_blocks(
-            folder / f"noise_{state}.txt",
-            [("frequency", frequency, {"inoise_spectrum": unit * math.sqrt(factor - 1) * np.ones(41), "onoise_spectrum": np.ones(41)})],
-        )
-        (folder / f"noise_{state}_parts.txt").write_text(
-            "onoise_total = 1.000000e-04\n"
-            "onoise_total_n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos = 3.000000e-05\n"
-            "onoise_total_n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos_idid = 2.900000e-05\n"
-            "onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos = 5.000000e-05\n"
-            "onoise_total_r.xdut.xnotch.xl1.rskin = 2.000000e-05\n"
-        )
-
-
-def test_noise(tmp_path, monkeypatch, capsys):
-    noise_files(tmp_path, 2.0, 1.5)
-    status, figures, _ = run(monkeypatch, tmp_path, "noise", capsys)
-    assert status == 0
-    assert figures["nf_avg_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
-    assert figures["nf_off_avg_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-4)
-    assert figures["noise_tank_pct"] == pytest.approx(9.0)
-    assert figures["noise_m1_pct"] == pytest.approx(25.0)
-    assert figures["noise_coils_pct"] == pytest.approx(4.0)
-    assert figures["noise_dac_pct"] == 0
-
-
-def test_noise_missing_parts(tmp_path, monkeypatch, capsys):
-    noise_files(tmp_path, 2.0, 1.5)
-    (tmp_path / "noise_off_parts.txt").unlink()
-    status, _, error = run(monkeypatch, tmp_path, "noise", capsys)
-    assert status == 1 and "noise_off_parts.txt" in error
-
-
 def centre_files(folder, centres, repeat=None, off_count=1):
     on, off = [], []
     for code, centre in enumerate(centres):

@@ -211,3 +211,55 @@ def test_supply_power_is_positive_for_a_load():
     reader = spice.Reader(deck(("vsrc emf 0 dc 0 ac 1", "rdrain vdd 0 1.2k")))
     assert bench.supply_power(reader, 16, 40) == pytest.approx(1.2e-3, rel=1e-6)
     reader.close()
+
+
+# the noise chain's shunts at 27 C: 200 ohm in the lna's load, 100 ohm in the tank and 400 ohm in the dac, the
+# last two only with en high
+NOISE_CHAIN = CASES / "chain_noise.sp"
+NOISE_GRID = np.linspace(3.1e9, 4.8e9, 18)
+
+
+def shunt_figure_db(*ohms):
+    return 10 * math.log10(1 + 300.15 / 290 * 50 * sum(1 / value for value in ohms))
+
+
+@pytest.fixture
+def noise_reader():
+    reader = spice.Reader(spice.deck_lines(CASES / "header.spice", CASES / "cells.spice", chain=NOISE_CHAIN))
+    yield reader
+    reader.close()
+
+
+def test_noise_parts_of_the_noise_chain(noise_reader):
+    noise_reader.set_codes(17, 40, True)
+    inoise, pairs = noise_reader.noise_parts("v(bufout)", "vsrc", NOISE_GRID)
+    assert inoise.size == NOISE_GRID.size
+    assert measure.mean_noise_figure_db(NOISE_GRID, inoise) == pytest.approx(shunt_figure_db(200, 100, 400), abs=1e-3)
+
+    # every shunt sees the same transfer, so the integrated output noise splits as the conductances
+    values = dict(pairs)
+    total = values["onoise_total"]
+    assert values["onoise_total_r.xdut.xnotch.xtank.rt"] ** 2 / total**2 == pytest.approx(4 / 7, rel=1e-4)
+    assert values["onoise_total_r.xdut.xlna.xrl.r1"] ** 2 / total**2 == pytest.approx(2 / 7, rel=1e-4)
+    assert values["inoise_total"] > total
+
+    noise_reader.set_codes(17, 40, False)
+    inoise, pairs = noise_reader.noise_parts("v(bufout)", "vsrc", NOISE_GRID)
+    assert measure.mean_noise_figure_db(NOISE_GRID, inoise) == pytest.approx(shunt_figure_db(200), abs=1e-3)
+    assert dict(pairs)["onoise_total_r.xdut.xnotch.xtank.rt"] < 1e-9 * total
+
+
+def test_noise_parts_leave_later_readings_intact(noise_reader):
+    first = noise_reader.sweep(17, 40, True, procedure.SWEEP)
+    noise_reader.noise_parts("v(bufout)", "vsrc", NOISE_GRID)
+    assert noise_reader.check_repeat() < spice.REPEAT_TOLERANCE
+    assert np.allclose(noise_reader.sweep(17, 40, True, procedure.SWEEP), first)
+
+
+@pytest.mark.parametrize(
+    "output, source, vector",
+    [("v(bufout)", "vnone", "inoise_spectrum"), ("v(nowhere)", "vsrc", "inoise_spectrum"), ("v(bufout)", "vsrc", "nothing")],
+)
+def test_noise_parts_refused(noise_reader, output, source, vector):
+    with pytest.raises(spice.SimulationError):
+        noise_reader.noise_parts(output, source, NOISE_GRID, vector)
