@@ -222,35 +222,45 @@ def noise_group(device):
     return None
 
 
+# the sources' powers must add up to the total within this fraction, or the listing is incomplete
+NOISE_SUM_TOLERANCE = 0.01
+
+
 def noise_shares(pairs):
     """Grouped output noise power in percent of the total, from ngspice's integrated noise values."""
-    total, devices = None, {}
+    total, entries = None, {}
     for name, value in pairs:
+        # ngspice ends the name of an OSDI device's total with a space
+        name = name.strip()
         low = name.lower()
         if low == "onoise_total":
             total = value
         elif low.startswith("onoise_total_"):
-            devices.setdefault(name[len("onoise_total_"):], value)
+            entries.setdefault(name[len("onoise_total_"):], value)
     if total is None or total <= 0:
         raise MeasureError("no positive onoise_total")
-    if not devices:
+    if not entries:
         raise MeasureError("no device contributions")
 
-    # ngspice adds each noise source of a device as DEVICE_SOURCE; keep the device totals only
-    # an extracted block lists thousands of devices, so prefixes are looked up rather than compared pairwise
-    def is_source(name):
-        cuts = [index for index, character in enumerate(name) if character == "_"]
-        return any(name[:index] in devices for index in cuts)
-
-    totals = {name: value for name, value in devices.items() if not is_source(name)}
+    # ngspice lists each device as DEVICE and each of its noise sources as DEVICE_SOURCE. The sources are summed
+    # rather than the device totals, because an OSDI device's integrated total reads a few percent above the
+    # integral of its own spectrum. An extracted block lists thousands of devices, so prefixes are looked up.
+    devices = set()
+    for name in entries:
+        devices.update(name[:index] for index, character in enumerate(name) if character == "_" and name[:index] in entries)
+    sources = {name: value for name, value in entries.items() if name not in devices}
 
     shares = dict.fromkeys(NOISE_GROUPS, 0.0)
-    for name, value in totals.items():
+    power = 0.0
+    for name, value in sources.items():
         if value < 0:
             raise MeasureError(f"negative noise from {name}")
+        power += value**2
         group = noise_group(name)
         if group:
             shares[group] += 100 * value**2 / total**2
+    if abs(power / total**2 - 1) > NOISE_SUM_TOLERANCE:
+        raise MeasureError(f"the noise sources add up to {100 * power / total**2:.1f} % of onoise_total")
     return shares
 
 

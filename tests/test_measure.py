@@ -147,26 +147,64 @@ def test_noise_groups():
     assert measure.noise_group("rsrc") is None
 
 
-def test_noise_shares():
-    pairs = [
+def noise_pairs():
+    """Integrated noise as ngspice lists it, with an OSDI total high against its sources and a source named twice."""
+    return [
+        ("inoise_total", 30.0),
         ("onoise_total", 10.0),
-        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos", 6.0),
-        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_idid", 5.0),
-        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_rgate", 2.0),
-        ("onoise_total_n.xdut.xnotch.xtank.xpair1.nsg13_lv_nmos", 4.0),
-        ("onoise_total_n.xdut.xnotch.xtank.xpair2.nsg13_lv_nmos", 3.0),
-        ("onoise_total_rsrc", 5.0),
-        ("onoise_total_rsrc_thermal", 5.0),
-        ("inoise_total_rsrc", 50.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos ", 6.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_idid", 4.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_flicker", 2.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_flicker", 2.0),
+        ("onoise_total_n.xdut.xlna.xm1.nsg13_lv_nmos_rgate", 1.0),
+        ("onoise_total_n.xdut.xnotch.xtank.x5.nsg13_lv_nmos ", 6.0),
+        ("onoise_total_n.xdut.xnotch.xtank.x5.nsg13_lv_nmos_idid", 5.0),
+        ("onoise_total_n.xdut.xnotch.xdac.x12_3.nsg13_lv_nmos ", 3.0),
+        ("onoise_total_n.xdut.xnotch.xdac.x12_3.nsg13_lv_nmos_idid", 3.0),
+        ("onoise_total_n.xdut.xlna.xrl.nr1 ", 4.0),
+        ("onoise_total_n.xdut.xlna.xrl.nr1_body thermal noise", 3.0),
+        ("onoise_total_n.xdut.xlna.xrl.nr1_body 1/f noise", 0.0),
+        ("onoise_total_r.xdut.xnotch.xl1.rskin", 1.0),
+        ("onoise_total_r.xdut.xnotch.xl1.rskin_thermal", 1.0),
+        ("onoise_total_r.xdut.xnotch.xl1.rskin_1overf", 0.0),
+        ("inoise_total_r.xdut.xnotch.xl1.rskin", 3.0),
+        ("onoise_total_rb_lna", math.sqrt(35)),
+        ("onoise_total_rb_lna_thermal", math.sqrt(35)),
     ]
-    shares = measure.noise_shares(pairs)
-    assert shares["m1"] == pytest.approx(36.0)
+
+
+def test_noise_shares():
+    # sources: 16 + 4 + 1 in m1, 25 in the tank, 9 in the dac, 9 in the load, 1 in the coils and 35 ungrouped, of 100
+    shares = measure.noise_shares(noise_pairs())
+    assert shares["m1"] == pytest.approx(21.0)
     assert shares["tank"] == pytest.approx(25.0)
-    assert shares["dac"] == 0
+    assert shares["dac"] == pytest.approx(9.0)
+    assert shares["load"] == pytest.approx(9.0)
+    assert shares["coils"] == pytest.approx(1.0)
+    assert shares["m2"] == 0
+    assert sum(shares.values()) == pytest.approx(65.0)
+
+
+@pytest.mark.parametrize(
+    "change",
+    ["no total", "zero total", "no devices", "missing source", "total too low", "negative"],
+)
+def test_noise_shares_refused(change):
+    pairs = noise_pairs()
+    if change == "no total":
+        pairs = [pair for pair in pairs if pair[0] != "onoise_total"]
+    if change == "zero total":
+        pairs[1] = ("onoise_total", 0.0)
+    if change == "no devices":
+        pairs = pairs[:2]
+    if change == "missing source":
+        pairs = [pair for pair in pairs if not pair[0].endswith("x5.nsg13_lv_nmos_idid")]
+    if change == "total too low":
+        pairs[1] = ("onoise_total", 5.0)
+    if change == "negative":
+        pairs[-1] = ("onoise_total_rb_lna_thermal", -math.sqrt(35))
     with pytest.raises(MeasureError):
-        measure.noise_shares(pairs[1:])
-    with pytest.raises(MeasureError):
-        measure.noise_shares([("onoise_total", 1.0)])
+        measure.noise_shares(pairs)
 
 
 def test_dac_figures():
