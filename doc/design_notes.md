@@ -369,3 +369,31 @@ no working code at ff, 85 C, 1.08 V; a DAC reference raised by 19 %, which moved
 at ff_cold down to 24 to 28, where code 63 oscillated; and the cascode gate on its own pin, which
 was kept and raised the working codes at ff_cold from 29 to 32 up to 33 to 36. With it the working
 codes at ff, 85 C, 1.32 V are 28, 32 and 33, the best figure, and the row stays open.
+
+## Noise taken with the notch too high
+
+The noise row first read the chain at cap code 16 and DAC midscale, where the centre sits near
+5.24 GHz at ss_hot. Below resonance the notch is a small reactance at x, and it lets more of the
+pair's and M2's noise through the lower it sits, so cap code 16 understated the noise of a notch
+trimmed to the low end of the blocker band. The noise bench now finds the cap code whose midscale
+centre lies nearest 5.15 GHz, trims it with the full tester procedure, and takes .noise at the
+working code with the notch on and off (`signoff sim` of noise at tt and at ss_hot on commit
+7bb1496):
+
+| Corner | Cap code | Centre (GHz) | Working code | Mean NF, notch on (dB) | Mean NF, notch off (dB) |
+|---|---|---|---|---|---|
+| tt | 23 | 5.154 | 42 | 3.93 | 2.63 |
+| ss_hot | 19 | 5.137 | 49 | 4.82 | 3.14 |
+
+At cap code 16 and midscale the CI run of fca6c49 gave 3.33 dB at tt and 4.30 dB at ss_hot. The
+locked limit of 5.0 dB still holds at ss_hot with 0.18 dB to spare, and the stretch figure of
+3.5 dB at tt is missed.
+
+The first runs of the new bench (commit 4fc0c93) printed group shares that added up to 153 % of
+the output noise at tt and 157 % at ss_hot. In ngspice's plot of integrated noise the name of an
+OSDI device's total ends in a space, so the total no longer matched the prefix of its own sources,
+and both were counted. With the names stripped the device totals still added up to 104 % at tt,
+because ngspice integrates an OSDI device's total 2 to 3 % above the integral of that device's own
+spectrum (M1 and the load resistor), while every source and onoise_total agree with theirs. The
+shares are now summed over the sources, and the bench fails when the sources do not add up to
+onoise_total within 1 %.
