@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, procedure, spice
+from . import blocks, field, measure, model, procedure, spice
 from .measure import MeasureError
 from .procedure import TraceError
 from .spice import SimulationError
@@ -54,12 +54,12 @@ def folder():
     return Path(path)
 
 
-def open_reader(name, sources=("vsrc emf 0 dc 0 ac 1",)):
-    lines = spice.environment_deck(sources=sources, title=f"gienotch {name} bench")
+def open_reader(name, sources=("vsrc emf 0 dc 0 ac 1",), header=None, condition=None):
+    lines = spice.environment_deck(sources=sources, title=f"gienotch {name} bench", header=header)
     (folder() / f"{name}.sp").write_text("\n".join(lines) + "\n")
     log = folder() / "ngspice.log"
     log.write_text("")
-    return spice.Reader(lines, log=log)
+    return spice.Reader(lines, log=log, condition=condition)
 
 
 def figure(name, value):
@@ -578,7 +578,156 @@ def run_curves():
     note("\n".join(trim_table(results)))
 
 
-BENCHES = {"model": run_model, "fast": run_fast, "curves": run_curves, "trim": run_trim, "ring": run_ring, "tones": run_tones, "desense": run_desense, "sweep": run_sweep}
+def signoff_header():
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path:
+        raise SimulationError("SIGNOFF_HEADER is not set")
+    if not Path(path).is_file():
+        raise SimulationError(f"SIGNOFF_HEADER names {path}, which does not exist")
+    return Path(path).read_text()
+
+
+def header_file(name, condition, use):
+    path = folder() / f"{name}.spice"
+    path.write_text(field.header_at(signoff_header(), condition, expected=use))
+    return path
+
+
+def field_depth(on, off):
+    """Depth of the notch-on reading below the notch-off one, in dB."""
+    if on == 0 or off == 0:
+        raise TraceError("a reading of exactly zero gives no depth")
+    return 20 * math.log10(abs(off) / abs(on))
+
+
+def largest_drift(drifts):
+    drifts = list(drifts)
+    if not drifts:
+        raise TraceError("there is no code drift to take the largest of")
+    return max(abs(drift) for drift in drifts)
+
+
+def field_table(results, found):
+    lines = [
+        "| Cap code | Centre at room (GHz) | Working code at room | Code at use | Drift | Depth at use (dB) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        cells = [str(result.cap_code), "none", "none", "none", "none", "none"]
+        if result.centre is not None:
+            cells[1] = f"{result.centre / 1e9:.4f}"
+        if result.found:
+            cells[2] = str(result.working_code)
+        if result.cap_code in found:
+            code, depth = found[result.cap_code]
+            cells[3:] = [str(code), f"{code - result.working_code:+d}", f"{depth:.1f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def run_field():
+    """One die trimmed at room, as on the tester, then read with the room codes at the corner's own condition."""
+    start = time.process_time()
+    use = field.use_condition()
+    reader = open_reader("field", header=header_file("field_header", field.ROOM, use), condition=field.ROOM)
+
+    # room trim
+    results = trim_all(reader)
+    for result in results:
+        if result.centre is not None:
+            figure(f"fc_c{result.cap_code}_ghz", result.centre / 1e9)
+        if result.found:
+            figure(f"working_code_c{result.cap_code}", result.working_code)
+    figure("codes_found", sum(result.found for result in results))
+
+    # same die at the corner's temperature and supplies
+    reader.move(use)
+    note(f"moved to {use}")
+    misses, found, drifts = [], {}, {}
+    for result in results:
+        if not result.found:
+            misses.append(f"cap code {result.cap_code} has no working code at room ({result.reason})")
+            continue
+        cap_code, centre = result.cap_code, result.centre
+        on = procedure.read_point(reader, cap_code, result.working_code, True, centre)
+        off = procedure.read_point(reader, cap_code, procedure.MIDSCALE, False, centre)
+        depth = field_depth(on, off)
+        code, _ = local_working_code(reader, cap_code, centre, result.working_code)
+        if code in (procedure.DAC_CODES[0], procedure.DAC_CODES[-1]):
+            note(f"cap code {cap_code}: the smallest output at use lies on the DAC edge at code {code}, so the drift is at least that far")
+        found[cap_code] = (code, depth)
+        drifts[cap_code] = code - result.working_code
+        figure(f"depth_c{cap_code}_db", depth)
+        figure("depth_db", depth)
+        figure(f"code_drift_c{cap_code}", drifts[cap_code])
+    if drifts:
+        figure("code_drift", largest_drift(drifts.values()))
+
+    # the first reading is taken again at room
+    finish(reader)
+    figure("field_cpu_s", time.process_time() - start)
+    note("\n".join(field_table(results, found)))
+    if misses:
+        raise TraceError("the field row cannot be judged: " + "; ".join(misses))
+
+
+# the chain's reading for the check of a move inside one run, against runs loaded at the condition
+MOVE_CODES = (16, 40, True)
+MOVE_HZ = 5.4e9
+MOVE_AC = ("v(bufout)",)
+MOVE_OP = ("i(vsup)",)
+MOVES = (
+    spice.Condition.of(85, vdd=1.2, vddb=1.2),
+    spice.Condition.of(-20, vdd=1.2, vddb=1.2),
+    spice.Condition.of(85, vdd=1.08, vddb=1.08),
+    spice.Condition.of(-20, vdd=1.32, vddb=1.32),
+)
+
+
+def run_move():
+    """The chain loaded at room and moved to each condition, against a fresh run loaded there, all on one header."""
+    use = field.use_condition()
+    decks = {}
+    for number, condition in enumerate((field.ROOM, *MOVES)):
+        header = header_file(f"move_{number}_header", condition, use)
+        lines = spice.environment_deck(title=f"gienotch move check, loaded at {condition}", header=header)
+        decks[condition] = folder() / f"move_{number}.sp"
+        decks[condition].write_text("\n".join(lines) + "\n")
+
+    def read(condition, conditions, name):
+        return field.read_in_child(decks[condition], conditions, MOVE_HZ, MOVE_AC, MOVE_OP, MOVE_CODES, log=folder() / f"{name}.log")
+
+    # the run loaded at room is the fresh reading there, and its return after the moves the moved one
+    moved = read(field.ROOM, [field.ROOM, *MOVES, field.ROOM], "move_moved")
+    room = moved[0]
+    pairs = [(field.ROOM, moved[-1], room)]
+    for number, condition in enumerate(MOVES, 1):
+        (fresh,) = read(condition, [condition], f"move_fresh_{number}")
+        pairs.append((condition, moved[number], fresh))
+
+    lines = [
+        "| Condition | Output, moved (dB) | Output, fresh (dB) | Supply current, moved (mA) | Supply current, fresh (mA) | Gap | Shift from room |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    gaps = []
+    for condition, reading, fresh in pairs:
+        gaps.append(field.gap(reading, fresh))
+        shift = field.gap(fresh, room) if condition != field.ROOM else 0.0
+        if condition == field.ROOM:
+            figure("return_gap", gaps[-1])
+        else:
+            figure("gap", gaps[-1])
+            figure("shift", shift)
+        one, other = field.values(reading), field.values(fresh)
+        lines.append(
+            f"| {condition} | {measure.db20(one[MOVE_AC[0]]):.6f} | {measure.db20(other[MOVE_AC[0]]):.6f} | "
+            f"{-one[MOVE_OP[0]] * 1e3:.6f} | {-other[MOVE_OP[0]] * 1e3:.6f} | {gaps[-1]:.2e} | {shift:.2e} |"
+        )
+    figure("largest_gap", max(gaps))
+    note("\n".join(lines))
+
+
+BENCHES = {"model": run_model, "fast": run_fast, "curves": run_curves, "trim": run_trim, "ring": run_ring, "tones": run_tones, "desense": run_desense, "sweep": run_sweep, "field": run_field, "move": run_move}
 
 
 def main(arguments):

@@ -3,6 +3,7 @@ import ctypes.util
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,9 @@ FAILURE = re.compile(
 
 # relative tolerance of a repeated reading; a new mismatch draw moves it by percent
 REPEAT_TOLERANCE = 1e-4
+
+# ngspice names the temperature of every analysis it starts
+ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
 class SimulationError(RuntimeError):
@@ -79,14 +83,15 @@ def deck_lines(header, netlist, chain=None, sources=("vsrc emf 0 dc 0 ac 1",), t
     return lines
 
 
-def environment_deck(sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain", chain=None, params=None):
+def environment_deck(sources=("vsrc emf 0 dc 0 ac 1",), title="gienotch chain", chain=None, params=None, header=None):
+    """The chain on signoff's netlist, with signoff's header or another one made from it."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise SimulationError(f"{name} is not set")
         if not Path(os.environ[name]).is_file():
             raise SimulationError(f"{name} names {os.environ[name]}, which does not exist")
     return deck_lines(
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], chain=chain, sources=sources, title=title, params=params
+        header or os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], chain=chain, sources=sources, title=title, params=params
     )
 
 
@@ -213,6 +218,25 @@ def init_commands():
     return commands
 
 
+@dataclass(frozen=True)
+class Condition:
+    """Circuit temperature in Celsius and the deck parameters set with it, as (name, value) pairs."""
+
+    temperature: float
+    params: tuple = ()
+
+    @classmethod
+    def of(cls, temperature, **params):
+        values = {"temperature": temperature, **params}
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise SimulationError(f"the condition's {name} is not a finite number: {value!r}")
+        return cls(float(temperature), tuple(sorted((name.lower(), float(value)) for name, value in params.items())))
+
+    def __str__(self):
+        return ", ".join([f"{self.temperature:g} C", *(f"{name} {value:g} V" for name, value in self.params)])
+
+
 class _Complex(ctypes.Structure):
     _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
 
@@ -327,12 +351,17 @@ class _Engine:
 
 
 class Reader:
-    """Readings of one die, with every code change made by alter on the chain's unit sources."""
+    """Readings of one die, with every code change made by alter on the chain's unit sources.
 
-    def __init__(self, lines, output="v(bufout)", log=None):
+    condition is the temperature and parameters that the deck was loaded at, where the caller knows them. Once it is
+    known, every analysis must report that temperature.
+    """
+
+    def __init__(self, lines, output="v(bufout)", log=None, condition=None):
         self.engine = _Engine.get()
         self.output = output
         self.log = Path(log) if log else None
+        self.condition = condition
         self.state = None
         self.first = None
         self.fallbacks = 0
@@ -367,12 +396,47 @@ class Reader:
         self._write_log([f"> {text}"])
         output = self.engine.command(text)
         self._write_log(output)
+        self._check_temperature(text, output)
         if any("transient op" in line.lower() for line in output):
             self.fallbacks += 1
         plot = self.engine.current_plot()
         if plot == "const":
             raise SimulationError(f"'{text}' made no plot")
         return plot
+
+    def _check_temperature(self, text, output):
+        if self.condition is None:
+            return
+        reported = []
+        for line in output:
+            match = ANALYSIS_TEMPERATURE.search(line)
+            if match:
+                try:
+                    reported.append(float(match.group(1)))
+                except ValueError:
+                    raise SimulationError(f"'{text}' reported an unreadable temperature: {line.strip()}") from None
+        expected = self.condition.temperature
+        if not reported or any(abs(value - expected) > 1e-6 for value in reported):
+            found = ", ".join(f"{value:g} C" for value in reported) or "no temperature"
+            raise SimulationError(f"'{text}' reported {found}, not the {expected:g} C that the reader was set to")
+
+    def move(self, condition):
+        """Set another temperature and deck parameters on the same die."""
+        if condition == self.condition:
+            return
+        params = dict(self.condition.params if self.condition else ()) | dict(condition.params)
+
+        # alterparam takes effect only through reset, which parses the deck again with the same seed and so the same
+        # mismatch draw. reset also undoes every alter, drops the save list and restores the deck's own .temp, so the
+        # temperature is set after it, and the codes and saves are applied again before the next reading
+        for name, value in condition.params:
+            self.engine.command(f"alterparam {name}={value:.9g}")
+        self._write_log([f"> reset to {condition}"])
+        self.engine.command("reset")
+        self.engine.command(f"option temp={condition.temperature:.9g}")
+        self.state = None
+        self.saved = []
+        self.condition = Condition(condition.temperature, tuple(sorted(params.items())))
 
     def save(self, *names):
         new = [node for node in dict.fromkeys(map(self._node, names)) if node not in self.saved]
@@ -400,7 +464,7 @@ class Reader:
                 raise ValueError(".ac reads an evenly spaced, increasing grid only")
         values = self._ac(cap_code, dac_code, enable, frequencies)
         if self.first is None:
-            self.first = (cap_code, dac_code, enable, frequencies, values)
+            self.first = (cap_code, dac_code, enable, frequencies, values, self.condition)
         return values
 
     def point(self, cap_code, dac_code, enable, frequency):
@@ -460,7 +524,9 @@ class Reader:
         self.saved = []
         text = f"noise {output} {source} lin {frequencies.size} {frequencies[0]:.9e} {frequencies[-1]:.9e}"
         self._write_log([f"> {text}"])
-        self._write_log(self.engine.command(text))
+        output = self.engine.command(text)
+        self._write_log(output)
+        self._check_temperature(text, output)
         for plot in self.engine.plots():
             try:
                 spectrum = self.engine.vector(plot, vector)
@@ -480,9 +546,14 @@ class Reader:
         self.engine.command(f"alter {text}")
 
     def check_repeat(self):
+        """Take the first reading again where it was taken, to show that the mismatch draw has not changed."""
         if self.first is None:
             raise SimulationError("there is no first reading to repeat")
-        cap_code, dac_code, enable, frequencies, values = self.first
+        cap_code, dac_code, enable, frequencies, values, condition = self.first
+        if condition != self.condition:
+            if condition is None:
+                raise SimulationError(f"the first reading was taken before the reader knew its condition, so it cannot be repeated at {self.condition}")
+            self.move(condition)
         again = self._ac(cap_code, dac_code, enable, frequencies)
         error = np.max(np.abs(again - values)) / np.max(np.abs(values))
         if not error <= REPEAT_TOLERANCE:

@@ -211,3 +211,73 @@ def test_supply_power_is_positive_for_a_load():
     reader = spice.Reader(deck(("vsrc emf 0 dc 0 ac 1", "rdrain vdd 0 1.2k")))
     assert bench.supply_power(reader, 16, 40) == pytest.approx(1.2e-3, rel=1e-6)
     reader.close()
+
+
+# notch_field: the residual is 1 ohm at 27 C and 2 ohm at 85 C, and the dac code is read against 1.2 V
+HOT = spice.Condition.of(85, vdd=1.2, vddb=1.2)
+ROOM = spice.Condition.of(27, vdd=1.2, vddb=1.2)
+
+
+@pytest.fixture
+def field_reader():
+    lines = spice.deck_lines(CASES / "header.spice", CASES / "cells.spice", chain=CASES / "chain_field.sp")
+    reader = spice.Reader(lines, condition=ROOM)
+    yield reader
+    reader.close()
+
+
+def field_output(ohms):
+    return ohms / (ohms + 50)
+
+
+def test_move_sets_the_codes_again(field_reader):
+    centre = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance(0)))
+    assert abs(field_reader.point(0, 30, True, centre)) == pytest.approx(field_output(1 + 5 + 2e-3), rel=1e-4)
+
+    # reset restores the deck's cap code 16 and dac code 32, which would read far off here
+    field_reader.move(HOT)
+    assert field_reader.state is None
+    assert abs(field_reader.point(0, 30, True, centre)) == pytest.approx(field_output(2 + 5 + 2e-3), rel=1e-4)
+    assert field_reader.condition == HOT
+
+
+def test_move_of_the_supply_alone_keeps_the_temperature(field_reader):
+    centre = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance(0)))
+    field_reader.move(HOT)
+    field_reader.move(spice.Condition.of(85, vdd=1.08))
+    assert field_reader.condition == spice.Condition.of(85, vdd=1.08, vddb=1.2)
+
+    # 40 reads as 36 at 1.08 V
+    assert abs(field_reader.point(0, 40, True, centre)) == pytest.approx(field_output(2 + 2 + 2e-3), rel=1e-4)
+    assert field_reader.operating_point(0, 40, True, ["v(vdd)", "v(c4)", "v(d5)"]) == pytest.approx(
+        {"v(vdd)": 1.08, "v(c4)": 0, "v(d5)": 1.08}
+    )
+
+
+def test_repeat_returns_to_the_first_condition(field_reader):
+    field_reader.sweep(0, 32, True, procedure.SWEEP)
+    field_reader.move(HOT)
+    field_reader.sweep(0, 32, True, procedure.SWEEP)
+    assert field_reader.check_repeat() < 1e-12
+    assert field_reader.condition == ROOM
+
+
+def test_repeat_fails_where_the_first_condition_is_unknown():
+    reader = spice.Reader(spice.deck_lines(CASES / "header.spice", CASES / "cells.spice", chain=CASES / "chain_field.sp"))
+    reader.sweep(0, 32, True, procedure.SWEEP)
+    reader.move(HOT)
+    with pytest.raises(spice.SimulationError, match="before the reader knew its condition"):
+        reader.check_repeat()
+    reader.close()
+
+
+def test_reading_at_another_temperature_fails(field_reader):
+    field_reader.move(HOT)
+    field_reader.engine.command("option temp=50")
+    with pytest.raises(spice.SimulationError, match="reported 50 C, not the 85 C"):
+        field_reader.point(0, 40, True, 5.6e9)
+
+
+def test_move_of_an_unknown_parameter_fails(field_reader):
+    with pytest.raises(spice.SimulationError, match="nosuch"):
+        field_reader.move(spice.Condition.of(85, nosuch=1.0))

@@ -1,3 +1,4 @@
 * test header
 .temp 27
 .param vdd=1.2
+.param vddb=1.2
