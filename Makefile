@@ -7,7 +7,7 @@ DRAWN := notch_tank notch_dac
 
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: setup run check test layout signoff desense sweep datasheet
+.PHONY: setup run check test layout signoff desense sweep datasheet move
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,6 +41,10 @@ check: test signoff
 
 desense: setup layout
 	signoff sim benches/targets.toml desense --corner tt --samples 0
+
+# a temperature and supply change inside one run against runs loaded there, on two mismatch samples
+move: setup layout
+	signoff sim benches/targets.toml move --corner tt -j 1
 
 # the tester procedure over all 32 cap codes on transistors at every corner, misses listed; make -j4 runs the corners at once
 sweep: $(CORNERS:%=sweep-%)

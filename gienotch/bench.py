@@ -642,7 +642,7 @@ def run_field():
 
     # same die at the corner's temperature and supplies
     reader.move(use)
-    note(f"moved to {use}")
+    note(f"read at {use} with the codes and centres of the room trim")
     misses, found, drifts = [], {}, {}
     for result in results:
         if not result.found:

@@ -123,7 +123,10 @@ def read_in_child(deck, conditions, frequency, ac_names, op_names, codes=None, l
         command += ["--codes", ",".join(str(int(code)) for code in codes)]
     if log is not None:
         command += ["--log", str(log)]
-    done = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=timeout)
+    try:
+        done = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"the readings of {Path(deck).name} took more than {timeout} s") from None
     if done.returncode:
         raise SimulationError(f"the readings of {Path(deck).name} failed: {done.stderr.strip()[-400:]}")
     try:

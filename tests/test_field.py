@@ -219,3 +219,21 @@ def test_move_check_on_the_test_notch(corner, capsys):
     assert "| 85 C, vdd 1.08 V, vddb 1.08 V |" in output
     row = next(line for line in output.splitlines() if line.startswith("| 85 C, vdd 1.08 V"))
     assert row.split(" | ")[3:5] == ["0.900000", "0.900000"]
+
+
+def test_readings_in_a_child_fail_on_a_broken_deck(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nvsup vdd 0 {nowhere}\n.end\n")
+    with pytest.raises(SimulationError, match="broken.sp"):
+        field.read_in_child(deck, [Condition.of(27, vdd=1.2)], 1e9, ["v(vdd)"], ["i(vsup)"])
+    with pytest.raises(SimulationError, match="more than"):
+        field.read_in_child(deck, [Condition.of(27, vdd=1.2)], 1e9, ["v(vdd)"], ["i(vsup)"], timeout=1e-3)
+
+
+def test_gap_of_two_readings():
+    first = {"condition": "temp=27", "ac": {"v(out)": [0.6, 0.8]}, "op": {"i(vsup)": -2e-3}}
+    second = {"condition": "temp=27", "ac": {"v(out)": [0.6, 0.8 + 1e-3]}, "op": {"i(vsup)": -2.004e-3}}
+    assert field.gap(first, second) == pytest.approx(2e-3 / 1.002, rel=1e-9)
+    assert field.gap(second, first) == pytest.approx(2e-3, rel=1e-9)
+    with pytest.raises(SimulationError, match="names"):
+        field.gap(first, {**second, "op": {}})

@@ -145,6 +145,13 @@ gienotch spec check took 937 s of wall time, its faults 279 s, and the whole run
 minutes) on 8 cores with 136 minutes of CPU time (134.6 user, 1.4 system), which puts a run on a
 2-core machine near 70 minutes.
 
+The field rows came after that run. A part is trimmed once, at 27 C and 1.2 V on the tester, and
+keeps its codes over supply and temperature, which the field bench reads on one die. In `signoff
+sim` runs of it on commit efd2646 the worst depth over cap codes 0, 16 and 31 was 34.7 dB at tt,
+20.2 dB at ss_cold, 17.1 dB at ss_hot, 26.5 dB at ff_cold and 12.5 dB at ff, 85 C, 1.32 V, against
+25 dB. field_depth, field_depth_fast_hot and field_depth_mismatch are therefore on the pending
+list, and the design notes give the depths and code drifts by cap code.
+
 ## Set-up and use
 
 On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in
@@ -155,14 +162,16 @@ On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 | `make run` | installs the Python packages, builds the drawn core, trims one die at typical with the tester procedure and measures the blocker rejection, then prints a table of centre, working code, depth and rejection for each trimmed cap code |
 | `make check` | installs the Python packages, runs the Python tests, builds the drawn core, then runs `signoff run` whole on signoff/notch_tank.toml, signoff/notch_dac.toml and signoff/gienotch.toml, and prints signoff/pending |
 
-`make layout` builds the GDS of the drawn core into build/. Three longer runs are make targets
-that CI leaves out, on benches/targets.toml, which adds them to the chain's configuration:
+`make layout` builds the GDS of the drawn core into build/. Longer runs and a check of the
+simulator are make targets that CI leaves out, on benches/targets.toml, which adds them to the
+chain's configuration:
 
 | Command | What it does |
 |---|---|
 | `make -j4 sweep` | the full tester procedure over all 32 cap codes on the extracted chain at each corner, with the misses listed (25 to 50 minutes a corner on one core) |
 | `make -j5 datasheet` | the model at each corner and the datasheet's traces at tt, then the plots in doc/ from those runs and from `make sweep` |
 | `make desense` | the blocker level for 1 dB of desense at tt, notch on and off |
+| `make move` | a change of temperature and supply inside one ngspice run against runs loaded at that condition, on the chain at tt with two mismatch samples (about 75 s of CPU) |
 
 `.ci/run` installs what it needs and runs `make check`.
 

@@ -369,3 +369,82 @@ no working code at ff, 85 C, 1.08 V; a DAC reference raised by 19 %, which moved
 at ff_cold down to 24 to 28, where code 63 oscillated; and the cascode gate on its own pin, which
 was kept and raised the working codes at ff_cold from 29 to 32 up to 33 to 36. With it the working
 codes at ff, 85 C, 1.32 V are 28, 32 and 33, the best figure, and the row stays open.
+
+## Temperature and supply changed inside one run
+
+The field bench trims one die at 27 C and 1.2 V and then reads it at the corner's own temperature
+and supplies. The kit draws its mismatch when the deck is parsed (agauss and gauss in the
+parameters of its device subcircuits), so a second load gives the same die only through the seed.
+The change is therefore made on the loaded circuit, and it has to read exactly as a run loaded at
+the new condition.
+
+ngspice's `option temp` sets the temperature of a loaded circuit, and every analysis after it
+reports that temperature ("Doing analysis at TEMP = 85"). The supplies are the deck parameters vdd
+and vddb, which every source that follows the supply uses, code pins included, and they take effect
+only through `alterparam` and `reset`. reset parses the deck again with its seed, and so keeps the
+draw, but it also undoes every `alter`, drops the save list and brings back the deck's own `.temp`.
+An `option temp=85` given before the reset was lost in a batch run of a small kit deck, and the
+next operating point ran at 27 C. Reader.move (gienotch/spice.py) therefore gives alterparam, then
+reset, then option temp, and clears the code state so that every unit source is altered again
+before the next reading. An analysis that reports any other temperature than the one set fails the
+run. The repeat check takes the first reading again at the condition where it was taken, which for
+the field bench means a move back to room, and so it also shows that the moves kept the draw.
+
+The move bench (benches/targets.toml, `make move`) loads the extracted chain at 27 C and 1.2 V,
+reads the output at cap code 16, DAC code 40 and 5.4 GHz and the current from vsup, moves to each
+condition in the table and back to room, and compares every reading with a process of its own
+loaded at that condition from the same header and seed. In the run `signoff sim
+benches/targets.toml move --corner tt -j 1` on commit efd2646, with mismatch samples of seeds 1 and
+2, every reading agreed exactly (relative gap 0) in both samples, while the same readings moved by
+15 % to 270 % from room. The figures of the first sample are:
+
+| Condition | Output, moved (dB) | Output, fresh (dB) | Supply current, moved (mA) | Supply current, fresh (mA) |
+|---|---|---|---|---|
+| 27 C, 1.2 V, back from the moves | -24.392699 | -24.392699 | 8.963761 | 8.963761 |
+| 85 C, 1.2 V | -22.785479 | -22.785479 | 9.603097 | 9.603097 |
+| -20 C, 1.2 V | -25.080624 | -25.080624 | 8.479689 | 8.479689 |
+| 85 C, 1.08 V | -15.361777 | -15.361777 | 9.445432 | 9.445432 |
+| -20 C, 1.32 V | -19.629670 | -19.629670 | 8.607470 | 8.607470 |
+
+The test test_a_move_inside_one_run_reads_as_a_fresh_run in tests/test_mismatch_draw.py makes the
+same comparison on a small kit circuit (tests/cases/kit_move.sp, a PSP NMOS, an rppd and a cap_cmim,
+each read on its own) with the mismatch models and seed 5. Each reading must agree with the fresh
+run to 1e-9 and differ from room by more than 1e-4, and the cmim's capacitance must rise by the
+2.155e-4 that its model's coefficients give from 27 to 85 C. Another seed moves every reading by
+more than 1e-4, so the agreement is that of one draw.
+
+## One room trim over supply and temperature
+
+A part is trimmed once, at 27 C and 1.2 V on the tester, and keeps its working codes and centres
+over the whole range. The field bench (`python3 -m gienotch.bench field`) trims cap codes 0, 16 and
+31 with the full procedure on the corner's process at room, moves the same die to the corner's
+temperature and supplies, and reads the notch-on output at the kept code and centre against the
+notch-off output at DAC midscale and the same centre. The drift is the distance from the kept code
+to the code with the smallest output at the kept centre, walked from the kept code. The
+bench fails when a cap code has no working code at room, after the others have been read.
+
+The working code follows both the supply and the temperature, so the room trim does not hold at
+the hot end. The table comes from `signoff sim signoff/gienotch.toml field --corner CORNER
+--samples 0` on commit efd2646 at tt, ss_hot and ff_cold (each with the crossings of
+field_depth_fast_hot at its own process), and at ss_cold with `--at temp=-20 --at vdd=1.08` for
+the corner alone. vddb stays at the corner's value at a crossing. The working codes at room were
+35, 41 and 43 at tt, 32, 40 and 44 at ss, and 33, 37 and 38 at ff.
+
+| Process | Condition | Drift at cap codes 0, 16, 31 | Depth at cap codes 0, 16, 31 (dB) | CPU of the run (s) |
+|---|---|---|---|---|
+| tt | 27 C, 1.2 V | 0, 0, 0 | 34.7, 35.6, 39.5 | 98 |
+| tt | 85 C, 1.08 V | +2, +4, +6 | 22.4, 20.8, 21.2 | 99 |
+| tt | 85 C, 1.32 V | -4, -4, -4 | 16.6, 20.6, 24.0 | 100 |
+| ss | 85 C, 1.08 V (ss_hot) | +5, +8, +9 | 17.1, 17.2, 19.0 | 169 |
+| ss | 85 C, 1.32 V | -1, -1, -2 | 25.9, 31.0, 31.4 | 168 |
+| ss | -20 C, 1.08 V (ss_cold) | +3, +4, +5 | 20.2, 21.1, 23.4 | 182 |
+| ff | -20 C, 1.32 V (ff_cold) | 0, -2, -2 | 36.4, 26.6, 26.5 | 107 |
+| ff | 85 C, 1.08 V | +1, +2, +3 | 29.1, 25.2, 25.2 | 107 |
+| ff | 85 C, 1.32 V | -5, -5, -5 | 12.5, 16.1, 18.8 | 93 |
+
+The CPU time is the bench's own, ngspice included, and the room trim takes most of it. At tt the
+field bench gives the trim bench's depths, since room is the corner. At every process a supply of
+1.08 V raised the working code and 1.32 V lowered it, by up to 9 codes. A drift of two codes
+already leaves the depth 12 to 14 dB below that of the room trim (cap codes 16 and 31 at ff_cold,
+against 38.7 and 40.5 dB at room, and cap code 0 at tt, 85 C, 1.08 V). Rows field_depth,
+field_depth_fast_hot and field_depth_mismatch are pending.
