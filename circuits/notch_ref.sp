@@ -16,8 +16,9 @@ xrdeg deg vss vss rppd w=0.5u l=32u
 xcref mir g rc2 vss sg13_lv_nmos w=80u l=0.5u ng=8
 * long pmos mirror at a higher overdrive, so that its mismatch does not set the reference
 * 5u long for a low output conductance, because the output mirror's drain follows vdd
-xmir1 mir mir vdd vdd sg13_lv_pmos w=5u l=5u
-xmir2 ref mir vdd vdd sg13_lv_pmos w=5u l=5u
+* two fingers, so that mir sits high enough for xcref to keep 50 mv out of triode at 1.08 v and 85 c
+xmir1 mir mir vdd vdd sg13_lv_pmos w=10u l=5u ng=2
+xmir2 ref mir vdd vdd sg13_lv_pmos w=10u l=5u ng=2
 
 * start-up from vb_dac
 * kick follows vb_dac while the reference is dead and is pulled low once ref carries current
@@ -51,7 +52,7 @@ xoffn2 h enb vss vss sg13_lv_nmos w=1u l=0.13u
 * sum into the dac's sink diode of four units, 56 % ptat and 44 % vgs over r at tt
 * the mix sets the temperature slope of midscale to the pair's need, about -9 % at -20 c and +15 % at 85 c
 * output fingers have the width of their diodes' fingers, because the kit's mirror ratio is not linear in finger width
-xmir3 iref mir vdd vdd sg13_lv_pmos w=65u l=5u ng=13
+xmir3 iref mir vdd vdd sg13_lv_pmos w=130u l=5u ng=26
 xmirc3 iref p vdd vdd sg13_lv_pmos w=680u l=5u ng=34
 
 * sink diode of four dac units, cascoded by a replica of the pair at the pair's current density

@@ -560,7 +560,7 @@ class Reader:
         return self._spectrum(vector, frequencies)
 
     def noise_parts(self, output, source, frequencies, vector="inoise_spectrum"):
-        """A noise spectrum, and the output and input noise of every device integrated over the sweep as (name, value) pairs."""
+        """A noise spectrum, and the output noise of every device integrated over the sweep as (name, value) pairs."""
         # ngspice names each device's noise only when it is given a summary interval
         self._noise(output, source, frequencies, summary=" 1")
         spectrum = self._spectrum(vector, frequencies)
@@ -568,8 +568,11 @@ class Reader:
             names = self.engine.vectors(plot)
             if "onoise_total" not in names:
                 continue
+            # the input-referred integrals can be not-a-number with the notch off at ss_hot, and nothing reads them
             pairs = []
             for name in names:
+                if not name.lower().startswith("onoise"):
+                    continue
                 value = self._finite(self.engine.vector(plot, name), name)
                 if value.size != 1 or np.iscomplexobj(value):
                     raise SimulationError(f"the integrated noise {name} is not one real number")

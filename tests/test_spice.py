@@ -254,7 +254,7 @@ def test_noise_parts_of_the_noise_chain(noise_reader):
     total = values["onoise_total"]
     assert values["onoise_total_r.xdut.xnotch.xtank.rt"] ** 2 / total**2 == pytest.approx(4 / 7, rel=1e-4)
     assert values["onoise_total_r.xdut.xlna.xrl.r1"] ** 2 / total**2 == pytest.approx(2 / 7, rel=1e-4)
-    assert values["inoise_total"] > total
+    assert not any(name.startswith("inoise") for name in values)
 
     noise_reader.set_codes(17, 40, False)
     inoise, pairs = noise_reader.noise_parts("v(bufout)", "vsrc", NOISE_GRID)

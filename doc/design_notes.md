@@ -476,3 +476,85 @@ field bench gives the trim bench's depths, since room is the corner. At every pr
 already leaves the depth 12 to 14 dB below that of the room trim (cap codes 16 and 31 at ff_cold,
 against 38.7 and 40.5 dB at room, and cap code 0 at tt, 85 C, 1.08 V). Rows field_depth,
 field_depth_fast_hot and field_depth_mismatch are pending.
+
+## What moved the working code with the supply
+
+Before changing the bias, the supply's paths into the working code were separated one at a time.
+Each block's supply pin was tied in turn to a fixed 1.2 V while the rest of the chain went to 1.08
+or 1.32 V, and cap code 16 was trimmed at tt, 27 C and 1.2 V and read at the new supply (private
+runs of the project's reader on working copies of the circuits, with the extracted core of commit
+a577ccf, one ngspice process for each condition, no mismatch). The table gives the code with the
+smallest output at the room centre, against 41 at room.
+
+| Supply held at 1.2 V | Code at 1.08 V | Code at 1.32 V |
+|---|---|---|
+| none | 45 | 37 |
+| reference (notch_ref) | 43 | 39 |
+| bank drivers (the tank's supply pin) | 44 | 38 |
+| DAC (notch_dac) | 45 | 37 |
+| bleed from vdd to x | 45 | 37 |
+| return of L2 | 45 | 37 |
+| reference, bank drivers and L2 return | 42 | 40 |
+
+The reference was the largest path. Its PTAT part moved by 8.5 % from 1.08 to 1.32 V and its
+VGS-over-R part by 1.2 %, because the drain of xref2 sat one PMOS VGS below vdd and its DIBL added
+straight to the PTAT voltage of about 50 mV. Longer PMOS mirrors (5 um against 2 um) alone changed
+nothing. The bank's switches took their gate drive from vdd, so their share of the loop loss
+followed the supply. The bleed moved x by 31 mV but not the working code, and the L2 return did not
+move the code either, though it moved the notch centre by 0.076 % (at 1.08 V), through the b-side
+pair device's drain junction, against 0.012 % with L2 returned to a fixed level.
+
+## Reference and bank drivers held off vdd
+
+Three changes answer the paths above.
+
+| Change | Reason |
+|---|---|
+| Cascode xcref on xref2, gate on the VGS loop's node g | g sits near 0.41 V at tt and 0.47 V at ss_cold, so xref2's drain is held near 0.15 to 0.2 V, close to the diode's own VGS, at every supply. The PTAT part then moves by 1.0 % from 1.08 to 1.32 V instead of 8.5 %. |
+| xref1, xref2 and the kick copy a quarter as wide | At ff and 85 C the old diode sat at a VGS of 73 mV, 2.4 VT, out of the saturation of weak inversion, so the PTAT part rose 30 % from 27 to 85 C at ff against 23.5 % at ss. The narrower pair keeps the diode above 4 VT, and the PTAT part rises 24.7 to 25.4 % at every process. |
+| PMOS mirrors 5 um long, outputs of whole diode fingers | The output mirrors' drains follow vdd. The kit's mirror ratio is not linear in finger width (a 22 um finger carried 6 % more than the 20 um diode finger's share), so every output finger copies its diode's width. |
+| Bank drivers on the vb_cas pin | The tank's supply pin feeds only static CMOS, so it takes no current but switching charge. The switches' gate drive is then 1.2 V at every supply. The base switch is still driven by en. |
+
+The PTAT share of the output sets the temperature slope of the DAC's midscale. The pair's need,
+read as the tail current at the fractional working code (the V of the output over the DAC codes
+around the minimum), rose by 15 to 17 % from 27 to 85 C and fell by 9 to 9.5 % at -20 C at all
+three processes, while the PTAT part alone moved by +25 % and -18 % and the VGS part by -6 % and
++4 %. Fitting the share over tt, ss and ff at -20 and 85 C and both supplies gave the least worst
+code error, about 2.5 codes, at a PTAT share of 56 % (it was 64 % before the change). The remaining errors have the
+same sign at both ends of the temperature range, because the need is more convex in temperature
+than either part. The output was scaled so that cap code 16 works near code 42 at tt.
+
+The budget of the working code over the field conditions, from those fits and the runs of the
+changed reference (private runs as above, on the circuits of commit 85318fc), is:
+
+| Path | Drift over 1.08 to 1.32 V or -20 to 85 C |
+|---|---|
+| reference output | 1 % of the tail over the supply range, about 0.7 code |
+| DAC through its own supply pin | 0.7 % of the tail over the supply range, about 0.5 code |
+| pair's need with the supply (LNA, L2 return) | about 0.5 code |
+| temperature slope of midscale against the need | up to 2.5 codes at the corners of the range |
+| notch centre | 0.07 % over the supply range (L2 return), 0.06 % from 27 to -20 C |
+
+## Room trim over the field, three attempts
+
+The changes above were reached in steps, each run as a room trim at the process and a reading of
+the same codes and centres at the use condition (private runs of the project's reader on working
+copies of the circuits, extracted core of a577ccf, one process for each condition, no mismatch).
+The worst depth over cap codes 0, 16 and 31 is given where all three were read.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | PTAT core cascoded from g, 5 um PMOS, bank drivers on a fixed 1.2 V | tt: cap code 16 drifts 1 code at 1.08 and 1.32 V (27.4 and 33.2 dB) but 2 codes at -20 C (26.6 dB); ff: 3 codes at 85 C (21.3 dB) |
+| 2 | attempt 1 with the PTAT diode pair a quarter as wide and a PTAT share of 56 % (kept, commit 85318fc) | tt: 23.7 dB at -20 C, 24.2 dB at 1.08 V (cap code 0, whose centre moves by 0.07 % and leaves 28 dB even at the best code); the sign-off results are in the README |
+| 3 | attempt 2 with a sink from the reference's output that grows with vdd (rppd from vdd into a 1:1 NMOS mirror, about 8 uA/V), output scaled up by 8 % | ss_hot 24.8 dB (from 21.8 dB), ss_cold 24.5 dB (unchanged), ff, 85 C, 1.32 V 16.3 dB, ff_cold 20.5 dB (from 29.9 dB); not kept |
+
+Attempt 3 shows that what is left is not the supply. At 85 C the ss process needs about two codes
+more than the reference gives at 1.08 V, while the ff process needs two to three codes less at
+1.32 V, and at -20 C and 1.32 V the ff process already gained from the supply's own slope. The
+pair's need rises from 27 to 85 C by about 17 % at ss against 15.5 % at ff, while the reference's
+PTAT and VGS parts now move alike at every process, so no single mix of the two follows both. At
+ss_cold the drift is one code, and the depth is held to 24.5 dB at cap code 0 by the centre, which
+moves by 0.14 % from 27 to -20 C at 1.08 V (27.2 dB at the best code). A reference whose slope
+follows the process of the pair (for example a replica of the pair device in the loop), and a
+return of L2 that does not follow vdd, are the next steps. Rows field_depth, field_depth_fast_hot
+and field_depth_mismatch stay pending with their best figures.
