@@ -111,10 +111,10 @@ def trim_table(results, rejections=None):
     return lines
 
 
-def trim_all(reader, codes=TRIM_CODES):
+def trim_all(reader, codes=TRIM_CODES, trim=procedure.trim):
     results = []
     for code in codes:
-        result = procedure.trim(reader, code)
+        result = trim(reader, code)
         results.append(result)
         if result.found:
             note(
@@ -657,8 +657,8 @@ def run_field():
     use = field.use_condition()
     reader = open_reader("field", header=header_file("field_header", field.ROOM, use), condition=field.ROOM)
 
-    # room trim
-    results = trim_all(reader)
+    # room trim, in the fast mode, whose working codes the fast bench holds to the full mode's at every corner
+    results = trim_all(reader, trim=procedure.fast_trim)
     for result in results:
         if result.centre is not None:
             figure(f"fc_c{result.cap_code}_ghz", result.centre / 1e9)

@@ -80,14 +80,14 @@ def test_field_bench_on_the_test_notch(corner, capsys, celsius, vdd, drift):
 
 def test_field_bench_fails_a_missing_room_code_after_the_others(corner, monkeypatch, capsys):
     corner(85, 1.08)
-    trim = procedure.trim
+    trim = procedure.fast_trim
 
     def without_16(reader, cap_code, *arguments):
         if cap_code == 16:
             return procedure.Trim(16, reason="the smallest output lies on the DAC edge at code 63")
         return trim(reader, cap_code, *arguments)
 
-    monkeypatch.setattr(procedure, "trim", without_16)
+    monkeypatch.setattr(procedure, "fast_trim", without_16)
     assert bench.main(["field"]) == 1
     output = capsys.readouterr()
     named = dict(measure.read_values(output.out))
