@@ -19,18 +19,18 @@ alter vd5u dc = 1
 
 * notch off, the chain's own response to the kick
 alter venu dc = 0
-tran 10p 20n 0 10p
+tran 10p 40n 0 10p
 wrdata ring63_off.txt v(bufout)
 alter venu dc = 1
 
 * cap code 0
 alter vc4u dc = 0
-tran 10p 20n 0 10p
+tran 10p 40n 0 10p
 wrdata ring63_c0.txt v(bufout)
 
 * cap code 16
 alter vc4u dc = 1
-tran 10p 20n 0 10p
+tran 10p 40n 0 10p
 wrdata ring63_c16.txt v(bufout)
 
 * cap code 31
@@ -38,7 +38,7 @@ alter vc0u dc = 1
 alter vc1u dc = 1
 alter vc2u dc = 1
 alter vc3u dc = 1
-tran 10p 20n 0 10p
+tran 10p 40n 0 10p
 wrdata ring63_c31.txt v(bufout)
 .endc
 

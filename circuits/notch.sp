@@ -6,7 +6,9 @@ xl1 x a coil l=1.7n
 xtank a b tail vb_cas vss en c0 c1 c2 c3 c4 vb_pair notch_tank
 xl2 b vdd coil l=1.7n
 xdac tail vdd vss en d0 d1 d2 d3 d4 d5 iref notch_dac
-xref iref vdd vss en vb_dac vb_pair notch_ref
+* the reference runs whatever en is, so that en only releases the dac's sinks; a reference started by en
+* overshot the tail by 2.5 times and set off a burst of 1.8 v across the bank at tt
+xref iref vdd vss vdd vb_dac vb_pair notch_ref
 
 * own decoupling for the l2 return, kept apart from the load coil's
 xcdec1 vdd vss cap_cmim w=30u l=30u

@@ -15,15 +15,14 @@ xrdeg deg vss vss rppd w=0.5u l=32u
 * supply; without it the dibl of xref2 moved the ptat current by 8 % from 1.08 to 1.32 v
 xcref mir g rc2 vss sg13_lv_nmos w=80u l=0.5u ng=8
 * long pmos mirror at a higher overdrive, so that its mismatch does not set the reference
-* 5u long for a low output conductance, because the output mirror's drain follows vdd
 * two fingers, so that mir sits high enough for xcref to keep 50 mv out of triode at 1.08 v and 85 c
-xmir1 mir mir vdd vdd sg13_lv_pmos w=10u l=5u ng=2
-xmir2 ref mir vdd vdd sg13_lv_pmos w=10u l=5u ng=2
+xmir1 mir mir vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xmir2 ref mir vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 
 * start-up from vb_dac
 * kick follows vb_dac while the reference is dead and is pulled low once ref carries current
 xkickup kick vss vb_dac vb_dac sg13_lv_pmos w=0.5u l=4u
-xkickdn kick ref vss vss sg13_lv_nmos w=30u l=4u ng=3
+xkickdn kick ref vss vss sg13_lv_nmos w=120u l=4u ng=12
 xstart mir kick st vss sg13_lv_nmos w=1u l=0.5u
 xsten st en vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -34,8 +33,8 @@ xrc g vss vss rppd w=0.5u l=80u
 * wide, so h stays low enough for xpc2 at 1.08 v and -20 c and its own drain keeps 50 mv of margin there
 xvgs2 p h g vss sg13_lv_nmos w=80u l=0.5u ng=16
 * wide for a low vsg, which lifts p and leaves xvgs2 its drain headroom at 1.08 v and -20 c
-xpc1 p p vdd vdd sg13_lv_pmos w=240u l=5u ng=12
-xpc2 h p vdd vdd sg13_lv_pmos w=240u l=5u ng=12
+xpc1 p p vdd vdd sg13_lv_pmos w=96u l=2u ng=12
+xpc2 h p vdd vdd sg13_lv_pmos w=96u l=2u ng=12
 
 * own start-up, because this loop can rest dead while the ptat loop runs
 xkick2up kick2 vss vb_dac vb_dac sg13_lv_pmos w=0.5u l=4u
@@ -52,8 +51,9 @@ xoffn2 h enb vss vss sg13_lv_nmos w=1u l=0.13u
 * sum into the dac's sink diode of four units, 56 % ptat and 44 % vgs over r at tt
 * the mix sets the temperature slope of midscale to the pair's need, about -9 % at -20 c and +15 % at 85 c
 * output fingers have the width of their diodes' fingers, because the kit's mirror ratio is not linear in finger width
-xmir3 iref mir vdd vdd sg13_lv_pmos w=130u l=5u ng=26
-xmirc3 iref p vdd vdd sg13_lv_pmos w=680u l=5u ng=34
+* 2 um long: at 5 um the outputs' 40 pf of gate held the tail 1 % high for over a microsecond after en
+xmir3 iref mir vdd vdd sg13_lv_pmos w=52u l=2u ng=26
+xmirc3 iref p vdd vdd sg13_lv_pmos w=272u l=2u ng=34
 
 * sink diode of four dac units, cascoded by a replica of the pair at the pair's current density
 * and a replica of the steering switch, so that it sits at the tail's level as the sinks do

@@ -480,3 +480,95 @@ tt on commit f40546b.
      - minor
      - Both reworded.
      - Reading.
+
+Review of the drawn core and the model in use
+---------------------------------------------
+
+The design of commit a577ccf met every locked row with a trim at each corner. It was then reviewed
+as a part is used: trimmed once at 27 C and 1.2 V and run over the whole range with the same codes,
+started by en with its codes set, held at code 63 at the fast, hot, high-supply crossing, and
+measured for noise where the notch sits lowest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Trimmed at 27 C and 1.2 V and used at the corner's own condition, the same die keeps
+       17.1 dB at ss_hot, 20.2 dB at ss_cold and 12.5 dB at ff, 85 C, 1.32 V. The supply moves the
+       working code by 4 to 9 codes and temperature by about one.
+     - serious
+     - The reference's PTAT core is cascoded and re-mixed, and the bank's drivers run from the
+       cascode gate's level (design notes, "Reference and bank drivers held off vdd"). The worst
+       depths rose to 21.8 dB at ss_hot, 24.5 dB at ss_cold and 17.8 dB at ff, 85 C, 1.32 V, with
+       tt, ff_cold and ff, 85 C, 1.08 V met. The rows stay pending after three recorded attempts,
+       because the pair's need changes its temperature slope with the process.
+     - Command bench ``field``, rows ``field_depth``, ``field_depth_fast_hot`` and
+       ``field_depth_mismatch``; ``make move`` for the change of condition inside one run.
+   * - F2
+     - en rising with the codes set (tt, cap code 16 at code 41): the tail dips to 0.18 V against
+       its final 0.288 V, and the bank swings 1.94 V peak to peak from 50 to 135 ns after en.
+     - serious
+     - See the enable bench's entry in the design notes.
+     - Deck ``enable`` at every corner, rows ``enable_swing`` and ``enable_tail``.
+   * - F3
+     - Code 63 at cap code 0, ff, 85 C, 1.32 V: a limit cycle of 156 mV across the bank, constant
+       from 40 to 80 ns, which the 20 ns ring run read as a slow ring.
+     - serious
+     - The ring63 run lasts 40 ns, so a constant envelope fails it, and the crossing has a row of
+       its own.
+     - Row ``ring63_fast_hot``.
+   * - F4
+     - Noise at ss_hot with the notch trimmed at 5.137 GHz (cap code 19, code 49): 4.82 dB, against
+       4.30 dB at cap code 16 and midscale, which the row read.
+     - minor
+     - The noise bench trims the cap code nearest 5.15 GHz on its own die and takes .noise at its
+       working code, so nf_avg judges the notch's worst setting in use (4.81 dB at ss_hot).
+     - Row ``nf_avg``.
+
+Review of the bias held off vdd
+-------------------------------
+
+The changed reference and bank drivers of commit 85318fc were reviewed before the rows were run
+on them, by a reviewer with no part in the change, with operating points of the extracted chain,
+the locked startup, ring63 and dac benches, and private decks of the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - xcref sat 34.6 mV out of triode at ss_hot (ss, 85 C, 1.08 V), below the 50 mV that the
+       reference must keep, because the 5 um diode xmir1 took 0.657 V of the supply.
+     - serious
+     - xmir1 and xmir2 have two fingers, which lifts mir by 95 mV at ss_hot in a deck of the
+       reference alone, with the output current 0.4 % higher. The output mirror has twice the
+       fingers.
+     - Operating points at ss_hot (design notes, headroom table).
+   * - R5.2
+     - Trimmed at tt, 27 C and 1.2 V (codes 36, 42, 45), the codes at -20 C and 1.08 V are 39, 45
+       and 47. The bleed moves the code by one at cap codes 16 and 31, and the DAC's unit sink
+       moves 1.7 % from 1.08 to 1.32 V, about 1.2 codes.
+     - serious
+     - Not changed beyond R5.1. The remaining paths are listed in the design notes' budget, and a
+       third attempt (a supply-dependent sink on the reference) helped ss_hot and lost ff_cold.
+     - Rows ``field_depth`` and ``field_depth_fast_hot``, pending.
+
+The same review found sound: the reference's output moves 0.9 % from 1.08 to 1.32 V at tt
+(5.8 % before), the vb_cas pin carries 2 to 129 nA of static current, both loops start from zero,
+after en toggles and after the VGS loop is held dead for 10 us, the tail's overshoot on en fell
+from 4.4 and 7.2 times its final value to 1.36 and 2.10 times (tt, ff_cold), pulses into every
+node of the reference neither ring nor overshoot, ring63 settles in 5.89 ns at ff_cold, and the
+DAC keeps a span of 2.822 and a smallest step of 0.925 LSB at tt. The sink diode xdiode sits 37 mV
+from triode at ss_hot, as before the change, under the replica cascode that the design notes
+describe.

@@ -1,5 +1,6 @@
 import math
 import re
+from collections import deque
 from pathlib import Path
 
 import numpy as np
@@ -385,3 +386,73 @@ def supply_power(current, volts):
     """Power that a supply source delivers. ngspice counts a source's current from its positive node through it, so a
     source that delivers power reads a negative current."""
     return -current * volts
+
+
+def rising_edge(time, signal):
+    """Time at which a trace that starts low and ends high crosses half way, which it must do once."""
+    time, signal = transient(time, signal)
+    low, high = signal[0], signal[-1]
+    if not high - low > 0.5 * (signal.max() - signal.min()):
+        raise MeasureError("the trace does not rise from its start to its end")
+    half = (low + high) / 2
+    crossings = np.nonzero(np.diff((signal > half).astype(int)))[0]
+    if crossings.size != 1:
+        raise MeasureError(f"the trace crosses half way {crossings.size} times, not once")
+    index = crossings[0]
+    share = (half - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def largest_swing(time, signal, start, window):
+    """Largest peak-to-peak of a trace within any span of the given length from start on.
+
+    A span much longer than the period of a ring and much shorter than the bias settling counts the ring and
+    leaves out the slow shift of the operating point.
+    """
+    time, signal = transient(time, signal)
+    if not time[0] <= start or not start + window <= time[-1]:
+        raise MeasureError("the span after the start does not fit inside the run")
+    keep = time >= start
+    times, values = time[keep].tolist(), signal[keep].tolist()
+
+    # sliding maximum and minimum over the span ending at each sample
+    highs, lows, first, largest = deque(), deque(), 0, 0.0
+    for index, value in enumerate(values):
+        while highs and values[highs[-1]] <= value:
+            highs.pop()
+        highs.append(index)
+        while lows and values[lows[-1]] >= value:
+            lows.pop()
+        lows.append(index)
+        while times[index] - times[first] > window:
+            first += 1
+        while highs[0] < first:
+            highs.popleft()
+        while lows[0] < first:
+            lows.popleft()
+        largest = max(largest, values[highs[0]] - values[lows[0]])
+    return largest
+
+
+def band_settle_time(time, signal, start, final, tolerance=0.01, quiet=0.0):
+    """Time after start until a trace stays within tolerance (a fraction of final) of final.
+
+    None if the trace ends outside the band or entered it less than quiet before the end, because a
+    trace that still swings can pass through the band at its last samples.
+    """
+    time, signal = transient(time, signal)
+    if not math.isfinite(final) or final == 0:
+        raise MeasureError("the final value is zero or not finite")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start is not inside the run")
+    after = time >= start
+    times = time[after]
+    excess = np.abs(signal[after] - final) - tolerance * abs(final)
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == excess.size - 1 or times[-1] - times[last] < quiet:
+        return None
+    share = excess[last] / (excess[last] - excess[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)

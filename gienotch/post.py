@@ -129,7 +129,61 @@ def startup(folder):
     return {"tail_ratio": measure.tail_ratio(operating, end)}
 
 
-BENCHES = {"ac": ac, "centre": centre, "dac": dac, "ring63": ring63, "startup": startup}
+ENABLE_SPAN = 1e-9
+ENABLE_START = 100e-9
+ENABLE_RUN = 1.5e-6
+ENABLE_END = 100e-9
+ENABLE_END_SWING = 1e-3
+ENABLE_BAND = 0.01
+
+
+def _enable_run(folder, name, length):
+    block = _one_block(folder / name)
+    time = block.scale.real
+    rise = measure.rising_edge(time, block["v(en)"])
+    if time[-1] - rise < length:
+        raise PostError(f"{name} ends {(time[-1] - rise) * 1e9:.0f} ns after en, not {length * 1e9:.0f} ns")
+    bank = block["v(xdut.xnotch.a)"] - block["v(xdut.xnotch.b)"]
+    return block, time, rise, bank
+
+
+def enable(folder):
+    """Bank swing and tail settling after en rises, DAC code 63 at cap code 0.
+
+    enable_start.txt holds the first 100 ns after en at a fine step, enable_settle.txt the whole run.
+    """
+    path = folder / "run.log"
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    pairs = measure.read_values(path.read_text())
+    current = measure.single_value(pairs, "tail_op_ua") * 1e-6
+    voltage = measure.single_value(pairs, "tail_op_v")
+
+    _, time, rise, bank = _enable_run(folder, "enable_start.txt", ENABLE_START)
+    swing = measure.largest_swing(time, bank, rise, ENABLE_SPAN)
+    block, time, rise, bank = _enable_run(folder, "enable_settle.txt", ENABLE_RUN)
+    swing = max(swing, measure.largest_swing(time, bank, rise, ENABLE_SPAN))
+
+    # a ring that has not died out by the end of the run fails, whatever its size
+    end = measure.largest_swing(time, bank, time[-1] - ENABLE_END, ENABLE_SPAN)
+    if end > ENABLE_END_SWING:
+        raise PostError(f"the bank still swings {end * 1e3:.3g} mV in the last {ENABLE_END * 1e9:.0f} ns of the run")
+
+    tail = block["tail"]
+    settle = measure.band_settle_time(time, tail, rise, current, ENABLE_BAND, ENABLE_END)
+    if settle is None:
+        raise PostError(f"the tail current is not within {ENABLE_BAND:.0%} of its operating point over the last {ENABLE_END * 1e9:.0f} ns")
+    voltage_settle = measure.band_settle_time(time, block["v(xdut.xnotch.tail)"], rise, voltage, ENABLE_BAND, ENABLE_END)
+    if voltage_settle is None:
+        raise PostError(f"the tail voltage is not within {ENABLE_BAND:.0%} of its operating point over the last {ENABLE_END * 1e9:.0f} ns")
+    return {
+        "swing_mv": swing * 1e3,
+        "tail_settle_ns": settle * 1e9,
+        "tail_peak_ratio": float(np.max(tail[time >= rise]) / current),
+        "tail_voltage_settle_ns": voltage_settle * 1e9,
+    }
+
+BENCHES = {"ac": ac, "centre": centre, "dac": dac, "ring63": ring63, "startup": startup, "enable": enable}
 
 
 def main(arguments):

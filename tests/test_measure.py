@@ -297,6 +297,20 @@ def test_ring_settle_time_takes_the_ring_alone():
     assert settle == pytest.approx(30e-9 * math.log(10), abs=0.5e-9)
 
 
+def test_ring_settle_time_constant_envelope_never_settles():
+    # a limit cycle of constant amplitude after the kick, as at code 63 on a bank that over-cancels
+    stop, kick = 40e-9, 1e-9
+    time = np.arange(0, stop, 5e-12)
+    after = np.clip(time - kick, 0, None)
+    off = 0.3 + np.where(time >= kick, np.exp(-after / 0.1e-9), 0)
+    on = off + np.where(time >= kick, 0.05 * np.sin(2 * np.pi * 6.36e9 * after), 0)
+    assert measure.ring_settle_time(time, on, time, off, kick) is None
+
+    # the same ring decaying with 4 ns does settle, after 4 ns ln 10
+    decaying = off + np.where(time >= kick, 0.05 * np.exp(-after / 4e-9) * np.sin(2 * np.pi * 6.36e9 * after), 0)
+    assert measure.ring_settle_time(time, decaying, time, off, kick) == pytest.approx(4e-9 * math.log(10), abs=0.1e-9)
+
+
 def test_ring_settle_time_bad_input():
     time, signal = ringing(2e-9)
     with pytest.raises(MeasureError):
@@ -356,3 +370,120 @@ def test_supply_power_sign():
     # 8 mA out of the positive node reads -8 mA in ngspice
     assert measure.supply_power(-8e-3, 1.2) == pytest.approx(9.6e-3)
     assert measure.supply_power(8e-3, 1.2) == pytest.approx(-9.6e-3)
+
+
+def test_rising_edge():
+    time = np.linspace(0, 100e-9, 1001)
+    en = 1.2 * np.clip((time - 20e-9) / 1e-9, 0, 1)
+    assert measure.rising_edge(time, en) == pytest.approx(20.5e-9)
+    assert measure.rising_edge(time, 0.3 + en) == pytest.approx(20.5e-9)
+
+
+@pytest.mark.parametrize("fault", ["falling", "flat", "twice", "ragged", "nan"])
+def test_rising_edge_refuses(fault):
+    time = np.linspace(0, 100e-9, 1001)
+    en = 1.2 * np.clip((time - 20e-9) / 1e-9, 0, 1)
+    if fault == "falling":
+        en = 1.2 - en
+    if fault == "flat":
+        en = np.full_like(time, 1.2)
+    if fault == "twice":
+        en = en - 1.2 * np.clip((time - 50e-9) / 1e-9, 0, 1) + 1.2 * np.clip((time - 70e-9) / 1e-9, 0, 1)
+    if fault == "ragged":
+        time = time[:-1]
+    if fault == "nan":
+        en = np.where(time > 60e-9, np.nan, en)
+    with pytest.raises(MeasureError):
+        measure.rising_edge(time, en)
+
+
+def test_largest_swing_of_a_ring():
+    time = np.arange(0, 200e-9, 1 / 48e9)
+    ring = -0.6 + 0.2 * np.cos(2 * np.pi * 6e9 * time) * ((time > 50e-9) & (time < 80e-9))
+    assert measure.largest_swing(time, ring, 20e-9, 1e-9) == pytest.approx(0.4, rel=1e-6)
+
+    # the ring before the start does not count
+    assert measure.largest_swing(time, ring, 90e-9, 1e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_largest_swing_leaves_out_a_slow_shift():
+    # 20 mV of shift with 30 ns: the steepest 1 ns span holds 20 mV (1 - exp(-1/30))
+    time = np.arange(0, 300e-9, 10e-12)
+    shift = -0.6 + 0.02 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 30e-9))
+    swing = measure.largest_swing(time, shift, 10e-9, 1e-9)
+    assert swing == pytest.approx(0.02 * (1 - math.exp(-1 / 30)), rel=1e-3)
+    assert measure.largest_swing(time, shift, 10e-9, 2e-9) == pytest.approx(0.02 * (1 - math.exp(-2 / 30)), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_largest_swing_picks_the_larger_burst_in_either_order(order):
+    time = np.arange(0, 200e-9, 1 / 48e9)
+    first = (time > 40e-9) & (time < 60e-9)
+    second = (time > 120e-9) & (time < 140e-9)
+    ring = np.cos(2 * np.pi * 6e9 * time) * (order[0] * first + order[1] * second)
+    assert measure.largest_swing(time, ring, 20e-9, 1e-9) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_largest_swing_bad_input():
+    time = np.arange(0, 100e-9, 10e-12)
+    signal = np.sin(2 * np.pi * 6e9 * time)
+    with pytest.raises(MeasureError):
+        measure.largest_swing(time, signal, 99.5e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_swing(time[:-1], signal, 10e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_swing(time, np.where(time > 50e-9, np.inf, signal), 10e-9, 1e-9)
+
+
+def approach(time, final, tau, start, overshoot):
+    after = np.clip(time - start, 0, None)
+    return np.where(time < start, 0.0, final * (1 + overshoot * np.exp(-after / tau)))
+
+
+@pytest.mark.parametrize("overshoot", [-1.0, 3.0])
+def test_band_settle_time_known_approach(overshoot):
+    # from zero or from four times the final value, the 1 % band is reached after tau ln(|overshoot| / 0.01)
+    time = np.arange(0, 2e-6, 0.1e-9)
+    current = approach(time, 1.7e-3, 50e-9, 30e-9, overshoot)
+    settle = measure.band_settle_time(time, current, 20e-9, 1.7e-3)
+    assert settle == pytest.approx(10e-9 + 50e-9 * math.log(abs(overshoot) / 0.01), abs=0.2e-9)
+
+    slower = approach(time, 1.7e-3, 100e-9, 30e-9, overshoot)
+    slower_settle = measure.band_settle_time(time, slower, 20e-9, 1.7e-3)
+    assert slower_settle - 10e-9 == pytest.approx(2 * (settle - 10e-9), rel=1e-3)
+
+    # a 2 % band is reached sooner by tau ln 2
+    assert measure.band_settle_time(time, current, 20e-9, 1.7e-3, 0.02) == pytest.approx(settle - 50e-9 * math.log(2), abs=0.2e-9)
+
+
+def test_band_settle_time_never():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    current = approach(time, 1.7e-3, 50e-9, 30e-9, -1.0)
+
+    # a final value off by 2 % or of the wrong sign is never reached
+    assert measure.band_settle_time(time, current, 20e-9, 1.02 * 1.7e-3) is None
+    assert measure.band_settle_time(time, current, 20e-9, -1.7e-3) is None
+
+    # a ripple of 5 % that never dies out ends inside the band, and only the quiet span refuses it
+    ripple = current * (1 + 0.05 * np.sin(2 * np.pi * 20e6 * time))
+    assert measure.band_settle_time(time, ripple, 20e-9, 1.7e-3) > 1.9e-6
+    assert measure.band_settle_time(time, ripple, 20e-9, 1.7e-3, quiet=100e-9) is None
+    assert measure.band_settle_time(time, current, 20e-9, 1.7e-3, quiet=100e-9) == pytest.approx(
+        measure.band_settle_time(time, current, 20e-9, 1.7e-3)
+    )
+
+    # inside the band from the start
+    assert measure.band_settle_time(time, np.full_like(time, 1.7e-3), 20e-9, 1.7e-3) == 0.0
+
+
+def test_band_settle_time_bad_input():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    current = approach(time, 1.7e-3, 50e-9, 30e-9, -1.0)
+    with pytest.raises(MeasureError):
+        measure.band_settle_time(time, current, 20e-9, 0.0)
+    with pytest.raises(MeasureError):
+        measure.band_settle_time(time, current, 20e-9, float("nan"))
+    with pytest.raises(MeasureError):
+        measure.band_settle_time(time, current, 3e-6, 1.7e-3)
+    with pytest.raises(MeasureError):
+        measure.band_settle_time(time[::-1], current, 20e-9, 1.7e-3)

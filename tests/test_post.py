@@ -8,6 +8,8 @@ from gienotch.procedure import SWEEP
 
 from test_procedure import Notch
 
+from cases import enable_traces as cases
+
 
 def write_blocks(path, blocks, append=False):
     """Write blocks as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
@@ -205,11 +207,132 @@ def test_ring63_unsettled_fails(tmp_path, monkeypatch, capsys):
     assert status == 1 and not figures and "cap code 16" in error
 
 
+@pytest.mark.parametrize("tau", [math.inf, -20e-9])
+def test_ring63_constant_or_growing_ring_fails(tmp_path, monkeypatch, capsys, tau):
+    # a 40 ns run in which the ring at cap code 0 keeps its amplitude, or grows with 20 ns
+    ring_files(tmp_path, (2e-9, 5e-9, 1e-9), stop=41e-9)
+    time = np.linspace(0, 41e-9, 8201)
+    after = np.clip(time - 1e-9, 0, None)
+    feedthrough = np.where(time >= 1e-9, np.exp(-after / 0.1e-9), 0.0)
+    ring = np.where(time >= 1e-9, 0.2 * np.exp(-after / tau) * np.sin(2 * np.pi * 6.36e9 * after), 0.0)
+    write_blocks(tmp_path / "ring63_c0.txt", [("time", time, {"v(bufout)": feedthrough + ring})])
+    status, figures, error = run(monkeypatch, tmp_path, "ring63", capsys)
+    assert status == 1 and not figures and "cap code 0" in error
+
+
 def test_ring63_missing_trace(tmp_path, monkeypatch, capsys):
     ring_files(tmp_path, (2e-9, 5e-9, 1e-9))
     (tmp_path / "ring63_c31.txt").unlink()
     status, figures, error = run(monkeypatch, tmp_path, "ring63", capsys)
     assert status == 1 and not figures and "missing" in error
+
+
+def enable_files(folder, start=130e-9, log=None, parts=("start", "settle"), **trace):
+    """An enable run as the deck writes it: the first 130 ns on its own, then the whole run."""
+    columns = cases.enable_trace(**trace)
+    time = columns.pop("time")
+    first = time <= start
+    bank = {name: columns[name] for name in ("v(en)", "v(xdut.xnotch.a)", "v(xdut.xnotch.b)")}
+    if "start" in parts:
+        write_blocks(folder / "enable_start.txt", [("time", time[first], {name: values[first] for name, values in bank.items()})])
+    if "settle" in parts:
+        write_blocks(folder / "enable_settle.txt", [("time", time, columns)])
+    (folder / "run.log").write_text(cases.run_log() if log is None else log)
+
+def test_enable_quiet(tmp_path, monkeypatch, capsys):
+    # no ring: the swing is the steepest 1 ns of a 20 mV shift with 30 ns, here between the samples at 0.5 and
+    # 1.5 ns after the shift begins, and the tail settles as it was made to
+    enable_files(tmp_path, current=cases.approach(50e-9), bank_step=0.02)
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 0, error
+    assert figures["swing_mv"] == pytest.approx(20 * (math.exp(-0.5 / 30) - math.exp(-1.5 / 30)), rel=1e-3)
+    assert figures["tail_settle_ns"] == pytest.approx(cases.settle_of(50e-9) * 1e9, abs=0.5)
+    assert figures["tail_voltage_settle_ns"] == pytest.approx(cases.settle_of(50e-9) * 1e9, abs=0.5)
+    assert figures["tail_peak_ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tau", [50e-9, 100e-9])
+def test_enable_tail_overshoot(tmp_path, monkeypatch, capsys, tau):
+    # the current starts at four times its operating point and falls back
+    enable_files(tmp_path, current=cases.approach(tau, overshoot=3.0))
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 0, error
+    assert figures["tail_settle_ns"] == pytest.approx(cases.settle_of(tau, overshoot=3.0) * 1e9, abs=0.5)
+    assert figures["tail_peak_ratio"] == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(50e-9, 60e-9, 100e-9), (200e-9, 210e-9, 250e-9)])
+def test_enable_burst(tmp_path, monkeypatch, capsys, window):
+    # a 6 GHz burst of 0.4 V amplitude, in the fine start or later in the coarse run, is 800 mV peak to peak
+    rise, top, fall = window
+    enable_files(tmp_path, envelope=cases.burst(0.4, rise, top, fall), ringing=[(rise, fall + 100e-9)], current=cases.approach(50e-9))
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 0, error
+    assert figures["swing_mv"] == pytest.approx(800, rel=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.4, 0.2), (0.2, 0.4)])
+def test_enable_swing_takes_the_larger_run(tmp_path, monkeypatch, capsys, amplitudes):
+    # the same burst read 0.4 V in one run and 0.2 V in the other, in either order
+    for part, amplitude in zip(("start", "settle"), amplitudes):
+        burst = cases.burst(amplitude, 50e-9, 60e-9, 100e-9)
+        enable_files(tmp_path, parts=(part,), envelope=burst, ringing=[(50e-9, 160e-9)], current=cases.approach(50e-9))
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 0, error
+    assert figures["swing_mv"] == pytest.approx(800, rel=1e-4)
+
+def test_enable_growing_ring_fails(tmp_path, monkeypatch, capsys):
+    # still small at the end of the run, but growing
+    enable_files(tmp_path, envelope=cases.growing(0.01, 300e-9), ringing=[(60e-9, cases.STOP)], current=cases.approach(50e-9))
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 1 and not figures and "still swings 20 mV" in error
+
+
+def test_enable_constant_ring_fails(tmp_path, monkeypatch, capsys):
+    enable_files(tmp_path, envelope=cases.constant(0.002), ringing=[(60e-9, cases.STOP)], current=cases.approach(50e-9))
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 1 and not figures and "still swings 4 mV" in error
+
+
+@pytest.mark.parametrize("log", [cases.run_log(current=1.02 * cases.CURRENT), cases.run_log(current=-cases.CURRENT)])
+def test_enable_unsettled_tail_fails(tmp_path, monkeypatch, capsys, log):
+    # the run ends 2 % away from the operating point, or the operating point has the wrong sign
+    enable_files(tmp_path, current=cases.approach(50e-9), log=log)
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 1 and not figures and "tail current" in error
+
+
+def test_enable_slow_tail_reads_long(tmp_path, monkeypatch, capsys):
+    # a time constant of 250 ns settles after 20 + 250 ln 100 = 1171 ns, beyond the row's 1000 ns
+    enable_files(tmp_path, current=cases.approach(250e-9))
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 0, error
+    assert figures["tail_settle_ns"] == pytest.approx(cases.settle_of(250e-9) * 1e9, abs=0.5)
+    assert figures["tail_settle_ns"] > 1000
+
+
+@pytest.mark.parametrize("fault", ["no start", "no settle", "no log", "no operating point", "en falls", "short run", "no tail"])
+def test_enable_missing_or_garbled(tmp_path, monkeypatch, capsys, fault):
+    enable_files(tmp_path, current=cases.approach(50e-9))
+    if fault == "no start":
+        (tmp_path / "enable_start.txt").unlink()
+    if fault == "no settle":
+        (tmp_path / "enable_settle.txt").unlink()
+    if fault == "no log":
+        (tmp_path / "run.log").unlink()
+    if fault == "no operating point":
+        (tmp_path / "run.log").write_text("tail_op_v = 0.27\n")
+    if fault in ("en falls", "short run", "no tail"):
+        columns = cases.enable_trace(current=cases.approach(50e-9))
+        time = columns.pop("time")
+        if fault == "en falls":
+            columns["v(en)"] = 1.2 - columns["v(en)"]
+        if fault == "no tail":
+            del columns["tail"]
+        keep = time <= (1.4e-6 if fault == "short run" else cases.STOP)
+        write_blocks(tmp_path / "enable_settle.txt", [("time", time[keep], {name: values[keep] for name, values in columns.items()})])
+    status, figures, error = run(monkeypatch, tmp_path, "enable", capsys)
+    assert status == 1 and not figures and error
 
 
 def test_unknown_bench(monkeypatch, tmp_path, capsys):

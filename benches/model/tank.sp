@@ -2,7 +2,7 @@
 .include ../levels.sp
 xtank a b tail vb_cas 0 en c0 c1 c2 c3 c4 vb_pair notch_tank
 xdac dac_tail vdd 0 en d0 d1 d2 d3 d4 d5 iref notch_dac
-xref iref vdd 0 en vb_dac vb_pair notch_ref
+xref iref vdd 0 vdd vb_dac vb_pair notch_ref
 vtail tail dac_tail 0
 
 * wire estimates of the notch

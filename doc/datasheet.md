@@ -91,8 +91,10 @@ The notch depth row gives the least depth of the three cap codes at each corner.
 
 The same run held the notch at the crossing of the fast corner with the hot end of the range (ff,
 85 C, 1.08 and 1.32 V): least depth 36.0 and 30.8 dB, with all three cap codes trimmed. At ff, 85 C,
-1.32 V the ring at code 63 and cap code 0 is still above 10 % of its peak after 20 ns; this point
-is listed as open in signoff/pending.
+1.32 V the ring at code 63 and cap code 0 is still above 10 % of its peak after 20 ns. A later 40 ns
+run of the ring63 bench there (`signoff sim` on commit 279f991) shows a limit cycle at 6.36 GHz,
+constant at 78.5 mV peak to peak at bufout from 25 ns on. This point is listed as open in
+signoff/pending.
 
 In-band noise, model, cap code 16 at its working code. The notch's share is its part of the
 added noise factor, from the notch block's own noise at x.

@@ -361,8 +361,11 @@ over the sweep (the largest gap sits at the resonance, where |Z_n| is a few ohms
 
 ## Code 63 at ff, 85 C, 1.32 V, three attempts
 
-At this crossing the working codes are lowest, and the ring at code 63 and cap code 0 is still
-above 10 % of its peak at the end of the 20 ns run (`signoff sim` of ring63 there). Code 63 stays
+At this crossing the working codes are lowest, and the ring at code 63 and cap code 0 grows into a
+limit cycle at 6.36 GHz. In the 40 ns run of the ring63 bench (`signoff sim` of ring63 there, on
+the circuits of commit 279f991) its peak-to-peak at bufout, taken over 5 ns, rises from 21 mV to
+78.5 mV by 25 ns and stays there to the end, while cap codes 16 and 31 settle in 4.36 and 2.78 ns.
+The 20 ns run that the bench first used could not tell this from a slow decay. Code 63 stays
 stable while the working code at the highest centre is 30 or more (the budget above). Three
 changes were tried, each listed in the variants table of the rework: a 0.2 um pair, which left
 no working code at ff, 85 C, 1.08 V; a DAC reference raised by 19 %, which moved the working codes
@@ -512,7 +515,7 @@ Three changes answer the paths above.
 |---|---|
 | Cascode xcref on xref2, gate on the VGS loop's node g | g sits near 0.41 V at tt and 0.47 V at ss_cold, so xref2's drain is held near 0.15 to 0.2 V, close to the diode's own VGS, at every supply. The PTAT part then moves by 1.0 % from 1.08 to 1.32 V instead of 8.5 %. |
 | xref1, xref2 and the kick copy a quarter as wide | At ff and 85 C the old diode sat at a VGS of 73 mV, 2.4 VT, out of the saturation of weak inversion, so the PTAT part rose 30 % from 27 to 85 C at ff against 23.5 % at ss. The narrower pair keeps the diode above 4 VT, and the PTAT part rises 24.7 to 25.4 % at every process. |
-| PMOS mirrors 5 um long, outputs of whole diode fingers | The output mirrors' drains follow vdd. The kit's mirror ratio is not linear in finger width (a 22 um finger carried 6 % more than the 20 um diode finger's share), so every output finger copies its diode's width. |
+| Outputs of whole diode fingers | The kit's mirror ratio is not linear in finger width (a 22 um finger carried 6 % more than a 20 um diode finger's share), so every output finger copies its diode's width. The mirrors were first made 5 um long, which took the reference's supply slope from 1.3 % to 0.9 %, but their 40 pF of gate held the tail 1 % above its operating point for more than 1 us after en (enable bench at tt and ss_hot), so they are 2 um long again. |
 | Bank drivers on the vb_cas pin | The tank's supply pin feeds only static CMOS, so it takes no current but switching charge. The switches' gate drive is then 1.2 V at every supply. The base switch is still driven by en. |
 
 The PTAT share of the output sets the temperature slope of the DAC's midscale. The pair's need,
