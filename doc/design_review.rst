@@ -504,9 +504,9 @@ measured for noise where the notch sits lowest.
        working code by 4 to 9 codes and temperature by about one.
      - serious
      - The reference's PTAT core is cascoded and re-mixed, and the bank's drivers run from the
-       cascode gate's level (design notes, "Reference and bank drivers held off vdd"). The worst
-       depths rose to 21.8 dB at ss_hot, 24.5 dB at ss_cold and 17.8 dB at ff, 85 C, 1.32 V, with
-       tt, ff_cold and ff, 85 C, 1.08 V met. The rows stay pending after three recorded attempts,
+       cascode gate's level (design notes, "Reference and bank drivers held off vdd"). In the CI
+       run on commit e477398 the worst depths rose to 21.1 dB at ss_hot, 23.7 dB at ss_cold and
+       19.5 dB at ff, 85 C, 1.32 V, with tt, ff_cold and ff, 85 C, 1.08 V met. The rows stay pending after three recorded attempts,
        because the pair's need changes its temperature slope with the process.
      - Command bench ``field``, rows ``field_depth``, ``field_depth_fast_hot`` and
        ``field_depth_mismatch``; ``make move`` for the change of condition inside one run.
@@ -514,21 +514,26 @@ measured for noise where the notch sits lowest.
      - en rising with the codes set (tt, cap code 16 at code 41): the tail dips to 0.18 V against
        its final 0.288 V, and the bank swings 1.94 V peak to peak from 50 to 135 ns after en.
      - serious
-     - See the enable bench's entry in the design notes.
+     - The start-up kick charged the PTAT mirror about seven times over its own current, and the
+       output copied it into the sinks. The reference now runs whatever en is, and en releases the
+       DAC's sinks alone (design notes, "Start-up from en"). In the CI run on commit e477398, DAC
+       code 63 at cap code 0 swings 4.7 to 5.5 mV across the bank, and the tail is within 1 % after
+       98 to 127 ns at the four corners.
      - Deck ``enable`` at every corner, rows ``enable_swing`` and ``enable_tail``.
    * - F3
      - Code 63 at cap code 0, ff, 85 C, 1.32 V: a limit cycle of 156 mV across the bank, constant
        from 40 to 80 ns, which the 20 ns ring run read as a slow ring.
      - serious
      - The ring63 run lasts 40 ns, so a constant envelope fails it, and the crossing has a row of
-       its own.
+       its own. With the reference held off vdd the working codes there rose to 32, 37 and 38, and
+       code 63 settles in 34.6 ns (CI run on commit e477398).
      - Row ``ring63_fast_hot``.
    * - F4
      - Noise at ss_hot with the notch trimmed at 5.137 GHz (cap code 19, code 49): 4.82 dB, against
        4.30 dB at cap code 16 and midscale, which the row read.
      - minor
      - The noise bench trims the cap code nearest 5.15 GHz on its own die and takes .noise at its
-       working code, so nf_avg judges the notch's worst setting in use (4.81 dB at ss_hot).
+       working code, so nf_avg judges the notch's worst setting in use (4.81 dB at ss_hot, cap code 19, in the CI run on commit e477398).
      - Row ``nf_avg``.
 
 Review of the bias held off vdd

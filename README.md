@@ -36,10 +36,14 @@ L1 and L2 are 1.7 nH lumped coils with a Q of 5. The bank holds a base cell clos
 binary bits of unit cells, each a cmim, an NMOS switch and a cmim, with rppd pull-downs on the
 inner nodes. The pair's gates are coupled through cmim and biased through rppd from vb_pair. Its
 tail is a 6-bit current-steering DAC of 32 fixed and 63 switched unit sinks, mirrored from a sink
-diode in the reference block. The reference sums a PTAT current and a VGS-over-rppd current, and
-its sink diode is cascoded by a replica of the pair device, so that it sits at the tail's level as
-the sinks do. The cascode's gate has its own pin, so that the cascode source, and with it the
-notch's headroom, does not follow vdd.
+diode in the reference block. The reference sums a PTAT current and a VGS-over-rppd current, in a
+mix whose temperature slope follows the pair's need. Its PTAT core is cascoded from the VGS loop,
+so that its current moves by about 1 % over the supply range, and it runs whatever en is, so that
+en only releases the DAC's sinks and the tail rises without overshoot. The sink diode is cascoded
+by a replica of the pair device, so that it sits at the tail's level as the sinks do. The
+cascode's gate has its own pin, so that the cascode source, and with it the notch's headroom, does
+not follow vdd, and the bank's switch drivers run from the same pin, so that the switches'
+resistance does not follow vdd either.
 
 The core, notch_tank and notch_dac, is drawn with klayout.db scripts on the kit's PCells
 (layout/), checked for DRC and LVS, and simulated from its capacitance extraction in every row of
@@ -51,7 +55,7 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 | lna | no | input match, M1 and M2, bleed, load, cascode gate filter, bias replica |
 | notch_tank | yes | bank, switches, bit gating, cross-coupled pair, coupling cmim, gate bias |
 | notch_dac | yes | 95 unit sinks in a common-centroid array with dummies, steering switches, bit drivers |
-| notch_ref | no | PTAT and VGS-over-rppd reference, start-up, cascoded sink diode |
+| notch_ref | no | PTAT and VGS-over-rppd reference, start-up, cascoded sink diode, running whatever en is |
 | notch | no | L1, L2, tank, DAC, reference, decoupling of the notch return |
 | buffer | no | source follower into the 50 ohm test pad |
 | mixer_iq | no | load only: the RF transconductors of the I and Q mixers |
@@ -68,89 +72,83 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 | c0 to c4 | CMOS | cap code, a higher code lowers the notch |
 | d0 to d5 | CMOS | DAC code, 0.5 to 1.5 times the nominal tail current |
 | vb_lna | 1.2 V through 50 ohm | M1 bias replica |
-| vb_cas | 1.2 V through 50 ohm | cascode gate, above vdd at the lowest supply |
+| vb_cas | 1.2 V through 50 ohm | cascode gate and supply of the bank's switch drivers, above vdd at the lowest supply |
 | vb_pair | 0.82 V through 50 ohm | pair gates |
 | vb_dac | 0.6 V through 50 ohm | reference start-up |
 | vb_buf | 1.0 V through 50 ohm | buffer sink |
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit fca6c49 with an empty
-HOME, on 8 cores. The chain's figures are those of the earlier runs on e794e2f, 3d1c03f and
-839cee5, whose circuits are the same. In every row the core (notch_tank and notch_dac) is simulated
-from its capacitance extraction by Magic, and the other blocks from their schematics with estimated
-wire loads. signoff's table labels these rows "met on the schematic", while its notes name the five
-blocks simulated from their SPICE netlists and each run's cells file holds the core as extracted.
-Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
-85 C) and ff_cold (1.32 V, -20 C), with the matching resistor and capacitor corners. In-band rows
-run at cap code 16, DAC midscale and en high. The datasheet (doc/datasheet.md) gives the same
-figures with their minimum and maximum, the model's figures, the calibration table of the tester
-over all 32 cap codes, the trim procedure's readings in both modes, and the plots.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit e477398 with an empty
+HOME, on 8 cores. In every row the core (notch_tank and notch_dac) is simulated from its capacitance
+extraction by Magic, and the other blocks from their schematics with estimated wire loads.
+signoff's table labels these rows "met on the schematic", while its notes name the five blocks
+simulated from their SPICE netlists and each run's cells file holds the core as extracted. Corners
+are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
+and ff_cold (1.32 V, -20 C), with the matching resistor and capacitor corners. In-band rows run at
+cap code 16, DAC midscale and en high, except the noise row, which trims the cap code whose centre
+lies nearest 5.15 GHz and takes the noise at its working code. The field row trims cap codes 0, 16
+and 31 at 27 C and 1.2 V on the corner's process and reads the same die with those codes at the
+corner's own temperature and supplies. The datasheet (doc/datasheet.md) gives the same figures
+with their minimum and maximum.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 4 GHz (dB) | at least 11 | 18.32 | 18.02 | 16.96 | 19.43 |
-| Worst S11, 3.1 to 4.8 GHz (dB) | at most -7 | -9.75 | -9.77 | -9.29 | -10.03 |
-| Mean NF, 3.1 to 4.8 GHz, notch on (dB) | at most 5.0, stretch 3.5 at tt | 3.33 | 3.35 | 4.30 | 2.65 |
-| Lowest centre at midscale (GHz) | at most 5.15 | 4.899 | 4.722 | 4.727 | 5.090 |
-| Highest centre at midscale (GHz) | at least 5.85 | 6.293 | 6.171 | 6.178 | 6.420 |
-| Largest adjacent centre step (MHz) | at most 80 | 69.3 | 72.8 | 72.9 | 64.6 |
-| Depth after trim, cap codes 0, 16, 31 (dB) | at least 25 | 34.7 to 39.5 | 36.1 to 41.2 | 34.4 to 51.0 | 36.1 to 42.7 |
+| S21 at 4 GHz (dB) | at least 11 | 18.32 | 18.04 | 16.99 | 19.41 |
+| Worst S11, 3.1 to 4.8 GHz (dB) | at most -7 | -9.75 | -9.77 | -9.30 | -10.03 |
+| Mean NF, 3.1 to 4.8 GHz, notch trimmed nearest 5.15 GHz (dB) | at most 5.0, stretch 3.5 at tt | 3.92 | 3.61 | 4.81 | 3.28 |
+| Lowest centre at midscale (GHz) | at most 5.15 | 4.899 | 4.722 | 4.727 | 5.091 |
+| Highest centre at midscale (GHz) | at least 5.85 | 6.293 | 6.170 | 6.177 | 6.422 |
+| Largest adjacent centre step (MHz) | at most 80 | 69.3 | 72.8 | 73.0 | 64.8 |
+| Depth after trim, cap codes 0, 16, 31 (dB) | at least 25 | 37.1 to 39.2 | 36.7 to 39.8 | 37.3 to 43.7 | 35.4 to 38.3 |
 | Cap codes trimmed | 3 | 3 | 3 | 3 | 3 |
-| Supply power from vdd at the working code (mW) | at most 20 at tt | 10.5 | | | |
-| Ring at code + 8, longest settling (ns) | at most 50 | 1.81 | 1.68 | 1.67 | 2.01 |
-| Ring at code 63, longest settling (ns) | at most 50 (project row) | 4.79 | 3.49 | 3.14 | 12.47 |
-| Blocker rejection in the tones transient (dB) | at least 25 | 32.4 | 31.1 | 32.3 | 27.8 |
+| Supply power from vdd at the working code (mW) | at most 20 at tt | 10.5 |  |  |  |
+| Ring at code + 8, longest settling (ns) | at most 50 | 1.81 | 1.68 | 1.68 | 2.01 |
+| Ring at code 63, longest settling (ns) | at most 50 (project row) | 4.63 | 3.90 | 3.64 | 7.87 |
+| Blocker rejection in the tones transient (dB) | at least 25 | 30.7 | 27.8 | 32.0 | 31.8 |
 | Tail after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Swing across the bank after en rises, code 63, cap code 0 (mV) | at most 100 (project row) | 5.2 | 4.8 | 4.7 | 5.5 |
+| Tail within 1 % after en rises (ns) | at most 1000 (project row) | 104 | 127 | 107 | 98 |
 | Smallest DAC step (LSB) | at least 0.1 | 0.925 | 0.924 | 0.926 | 0.925 |
-| DAC span, code 63 over code 0 | 2.7 to 3.3 | 2.822 | 2.821 | 2.828 | 2.822 |
+| DAC span, code 63 over code 0 | 2.7 to 3.3 | 2.822 | 2.820 | 2.828 | 2.822 |
+| Depth with the room trim's codes, at the corner (dB) | at least 25 (project row) | 37.1 to 39.2 | 23.7 to 31.1 | 21.1 to 25.1 | 26.6 to 38.4 |
+| Cap codes given a working code on the model | 32 | 32 | 32 | 32 | 32 |
+| Largest centre gap model to chain, 32 cap codes (%) | at most 2 | 0.0035 | 0.0027 | 0.0039 | 0.0040 |
+| Working-code gap model to chain (project row) | at most 1 | 0 | 0 | 0 | 0 |
+| Working-code gap fast to full procedure on the chain (project row) | at most 1 | 0 | 0 | 0 | 0 |
 
 The same run held the rows at crossings and over mismatch, all with fixed seeds:
 
 | Row | Limit | Result |
 |---|---|---|
-| Depth after trim at ff, 85 C, 1.08 V and 1.32 V (project rows) | at least 25 dB, 3 codes | 36.0 dB and 30.8 dB least, 3 codes each |
-| Largest centre step, 8 samples at tt | at most 80 MHz | 68.9 to 69.8 MHz |
-| Depth after trim, 8 samples at tt | at least 25 dB | 34.2 dB least |
-| Smallest DAC step, 8 samples at tt | at least 0.1 LSB | 0.776 LSB least |
-| Depth after trim, 8 samples at ff_cold (project rows) | at least 25 dB, 3 codes | 35.7 dB least, 3 codes in every sample |
+| Depth after trim at ff, 85 C, 1.08 V and 1.32 V (project rows) | at least 25 dB, 3 codes | 35.2 dB and 38.2 dB least, 3 codes each |
+| Ring at code 63 at ff, 85 C, 1.32 V (project row) | at most 50 ns | 34.56 ns |
+| Depth with the room trim's codes at ff, 85 C, 1.08 V and 1.32 V (project row) | at least 25 dB | 26.7 dB and 19.5 dB least, pending |
+| Depth with the room trim's codes, 8 samples at ss_hot (project row) | at least 25 dB | 20.1 to 25.9 dB, pending |
+| Largest centre step, 8 samples at tt | at most 80 MHz | 69.0 to 69.7 MHz |
+| Depth after trim, 8 samples at tt | at least 25 dB | 33.0 dB least |
+| Smallest DAC step, 8 samples at tt | at least 0.1 LSB | 0.775 LSB least |
+| Depth after trim, 8 samples at ff_cold (project rows) | at least 25 dB, 3 codes | 32.8 dB least, 3 codes in every sample |
 
 The drawn blocks passed their own configurations in the same run: notch_tank (19,394 um2) with
 zero DRC errors, an LVS match and a tuning ratio of 1.27 between its series resonances at cap codes 0 and 31, and notch_dac (26,022 um2) with zero DRC errors, an LVS match and
 a smallest step of 0.92 LSB, each at all four corners. Both layouts are pictured in doc/.
 
-The model of the notch, built from block runs at each corner, agreed with the extracted chain in
-the same run:
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Cap codes given a working code by the procedure on the model | 32 | 32 | 32 | 32 | 32 |
-| Largest centre gap to the chain over 32 cap codes, midscale (%) | at most 2 | 0.0035 | 0.0040 | 0.0047 | 0.0038 |
-| Working-code gap to the chain, cap codes 0, 16 and 31 (project row) | at most 1 | 0 | 0 | 0 | 0 |
-| Working-code gap of the fast procedure to the full one on the model, 32 cap codes (project row) | at most 1 | 0 | 0 | 0 | 0 |
-
-On the extracted chain at tt the fast procedure found the same working codes as the full one at
-cap codes 0, 16 and 31 (35, 41 and 43) with 148, 147 and 153 readings against 1,027 each (project
-row fast_code_gap).
-
-The run ended SIGNOFF PASS for notch_tank, notch_dac and gienotch. The three planted faults were
-caught: the DAC's dump switches on the true bit line and the tank pair's missing via by LVS, the
-cascode gate's decoupling on the pin side of its filter resistor by s21_4g (4.0 to 6.1 dB), and a
-coil series loss scaled per 1 nH instead of 2 nH by model_codes (3 to 20 cap codes). signoff/pending
-holds one project row, code 63 at ff, 85 C, 1.32 V, a crossing that no locked corner reaches, with
-its three recorded attempts. The desense stretch row is a make target and is not run in CI. A run
-of it at tt on the same circuits (`signoff sim benches/targets.toml desense`, 1,012 s of CPU) gave an
-improvement of 1.76 dB against the stretch goal of 8 dB, which is missed and gates nothing. The
-gienotch spec check took 937 s of wall time, its faults 279 s, and the whole run 1,331 s (22
-minutes) on 8 cores with 136 minutes of CPU time (134.6 user, 1.4 system), which puts a run on a
-2-core machine near 70 minutes.
-
-The field rows came after that run. A part is trimmed once, at 27 C and 1.2 V on the tester, and
-keeps its codes over supply and temperature, which the field bench reads on one die. In `signoff
-sim` runs of it on commit efd2646 the worst depth over cap codes 0, 16 and 31 was 34.7 dB at tt,
-20.2 dB at ss_cold, 17.1 dB at ss_hot, 26.5 dB at ff_cold and 12.5 dB at ff, 85 C, 1.32 V, against
-25 dB. field_depth, field_depth_fast_hot and field_depth_mismatch are therefore on the pending
-list, and the design notes give the depths and code drifts by cap code.
+The run ended SIGNOFF PASS for notch_tank and notch_dac and SIGNOFF OPEN for gienotch, whose
+failures are all on signoff/pending: the three field rows and the six rows of the serial trim
+interface, which is not built yet. The field rows stay open after three recorded attempts (design
+notes, "Room trim over the field, three attempts"): at ss and 85 C the pair needs two to four
+codes more than the reference gives, and at ff, 85 C, 1.32 V one to two codes less. The three
+planted faults were caught: the DAC's dump switches on the true bit line and the tank pair's
+missing via by LVS, the cascode gate's decoupling on the pin side of its filter resistor by
+s21_4g, and a coil series loss scaled per 1 nH instead of 2 nH by model_codes. The stretch row
+nf_avg_stretch is missed at tt (3.92 dB against 3.5 dB) now that the noise row takes the notch at
+its lowest centre in use; it gates nothing. The desense stretch row is a make target that CI does
+not run; its last run gave 1.76 dB against 8 dB (on signoff/pending, with its run). The whole run
+took 2,024 s (34 minutes) of wall time on 8 cores with 195 minutes of CPU time (193.9 user, 1.4
+system). Other simulations ran on the same machine during that run, so the CPU time is inflated
+by an unknown share, and it lies above the 150 CPU-minutes that a 2-core CI machine allows within
+its 120 minutes. The field bench, with 14 runs, and the trim bench, with 22, take most of it.
 
 ## Set-up and use
 

@@ -66,35 +66,42 @@ The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -
 
 ## Electrical characteristics
 
-Extracted, from the CI run named in the README's results section. In-band figures are taken at cap
-code 16, DAC midscale and en high. The typical value is the tt column. Minimum and maximum are taken
-over the four corners.
+Extracted, from the CI run on commit e477398 named in the README's results section. In-band figures
+are taken at cap code 16, DAC midscale and en high, except the noise figure, which is taken with
+the notch trimmed at the cap code whose centre lies nearest 5.15 GHz. The field depth is read with
+the codes and centres of a trim at 27 C and 1.2 V on the corner's process. The typical value is the
+tt column. Minimum and maximum are taken over the four corners. The later sections (trim
+procedure, calibration table, model, DAC, desense and plots) come from the runs they name, on the
+circuits before the reference was held off vdd, and were not rerun.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Min | Max |
 |---|---|---|---|---|---|---|---|
-| S21 at 4 GHz (dB) | at least 11 | 18.32 | 18.02 | 16.96 | 19.43 | 16.96 | 19.43 |
-| Worst S11, 3.1 to 4.8 GHz (dB) | at most -7 | -9.75 | -9.77 | -9.29 | -10.03 | -10.03 | -9.29 |
-| Mean noise figure, 3.1 to 4.8 GHz, notch on (dB) | at most 5.0 | 3.33 | 3.35 | 4.30 | 2.65 | 2.65 | 4.30 |
-| Lowest notch centre, DAC midscale (GHz) | at most 5.15 | 4.899 | 4.722 | 4.727 | 5.090 | 4.722 | 5.090 |
-| Highest notch centre, DAC midscale (GHz) | at least 5.85 | 6.293 | 6.171 | 6.178 | 6.420 | 6.171 | 6.420 |
-| Largest adjacent centre step (MHz) | at most 80 | 69.3 | 72.8 | 72.9 | 64.6 | 64.6 | 72.9 |
-| Notch depth after trim, cap codes 0, 16 and 31 (dB) | at least 25 | 34.7 | 36.1 | 34.4 | 36.1 | 34.4 | |
-| Blocker rejection, -30 dBm at the centre of cap code 16 (dB) | at least 25 | 32.4 | 31.1 | 32.3 | 27.8 | 27.8 | 32.4 |
-| Supply power from vdd at the working code (mW) | at most 20 | 10.5 | | | | | |
-| Ring after a kick at working code + 8, settling (ns) | at most 50 | 1.81 | 1.68 | 1.67 | 2.01 | 1.67 | 2.01 |
-| Ring after a kick at code 63, settling (ns) | at most 50 | 4.79 | 3.49 | 3.14 | 12.47 | 3.14 | 12.47 |
+| S21 at 4 GHz (dB) | at least 11 | 18.32 | 18.04 | 16.99 | 19.41 | 16.99 | 19.41 |
+| Worst S11, 3.1 to 4.8 GHz (dB) | at most -7 | -9.75 | -9.77 | -9.30 | -10.03 | -10.03 | -9.30 |
+| Mean noise figure, 3.1 to 4.8 GHz, notch trimmed at the cap code nearest 5.15 GHz (dB) | at most 5.0 | 3.92 | 3.61 | 4.81 | 3.28 | 3.28 | 4.81 |
+| Lowest notch centre, DAC midscale (GHz) | at most 5.15 | 4.899 | 4.722 | 4.727 | 5.091 | 4.722 | 5.091 |
+| Highest notch centre, DAC midscale (GHz) | at least 5.85 | 6.293 | 6.170 | 6.177 | 6.422 | 6.170 | 6.422 |
+| Largest adjacent centre step (MHz) | at most 80 | 69.3 | 72.8 | 73.0 | 64.8 | 64.8 | 73.0 |
+| Notch depth after trim, cap codes 0, 16 and 31 (dB) | at least 25 | 37.1 | 36.7 | 37.3 | 35.4 | 35.4 | 37.3 |
+| Depth with the codes of a trim at 27 C and 1.2 V (dB) | at least 25 | 37.1 | 23.7 | 21.1 | 26.6 | 21.1 | 37.1 |
+| Blocker rejection, -30 dBm at the centre of cap code 16 (dB) | at least 25 | 30.7 | 27.8 | 32.0 | 31.8 | 27.8 | 32.0 |
+| Supply power from vdd at the working code (mW) | at most 20 | 10.5 |  |  |  |  |  |
+| Ring after a kick at working code + 8, settling (ns) | at most 50 | 1.81 | 1.68 | 1.68 | 2.01 | 1.68 | 2.01 |
+| Ring after a kick at code 63, settling (ns) | at most 50 | 4.63 | 3.90 | 3.64 | 7.87 | 3.64 | 7.87 |
+| Swing across the bank after en rises, code 63, cap code 0 (mV) | at most 100 | 5.2 | 4.8 | 4.7 | 5.5 | 4.7 | 5.5 |
+| Tail within 1 % of its final value after en rises (ns) | at most 1000 | 104 | 127 | 107 | 98 | 98 | 127 |
 | Tail current after start-up over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Smallest DAC step (LSB) | at least 0.1 | 0.925 | 0.924 | 0.926 | 0.925 | 0.924 | 0.926 |
-| DAC span, code 63 over code 0 | 2.7 to 3.3 | 2.822 | 2.821 | 2.828 | 2.822 | 2.821 | 2.828 |
+| DAC span, code 63 over code 0 | 2.7 to 3.3 | 2.822 | 2.820 | 2.828 | 2.822 | 2.820 | 2.828 |
 
 The notch depth row gives the least depth of the three cap codes at each corner.
 
 The same run held the notch at the crossing of the fast corner with the hot end of the range (ff,
-85 C, 1.08 and 1.32 V): least depth 36.0 and 30.8 dB, with all three cap codes trimmed. At ff, 85 C,
-1.32 V the ring at code 63 and cap code 0 is still above 10 % of its peak after 20 ns. A later 40 ns
-run of the ring63 bench there (`signoff sim` on commit 279f991) shows a limit cycle at 6.36 GHz,
-constant at 78.5 mV peak to peak at bufout from 25 ns on. This point is listed as open in
-signoff/pending.
+85 C, 1.08 and 1.32 V): least depth after its own trim 35.2 and 38.2 dB, with all three cap codes
+trimmed, and a ring at code 63 that settles in 34.6 ns at 1.32 V. The design of commit 279f991 held
+a limit cycle there at 6.36 GHz (`signoff sim` of ring63). With the room trim's codes the depth at
+that crossing is 26.7 dB at 1.08 V and 19.5 dB at 1.32 V, and over 8 mismatch samples at ss_hot it
+is 20.1 to 25.9 dB. The field rows are open in signoff/pending.
 
 In-band noise, model, cap code 16 at its working code. The notch's share is its part of the
 added noise factor, from the notch block's own noise at x.

@@ -513,7 +513,7 @@ Three changes answer the paths above.
 
 | Change | Reason |
 |---|---|
-| Cascode xcref on xref2, gate on the VGS loop's node g | g sits near 0.41 V at tt and 0.47 V at ss_cold, so xref2's drain is held near 0.15 to 0.2 V, close to the diode's own VGS, at every supply. The PTAT part then moves by 1.0 % from 1.08 to 1.32 V instead of 8.5 %. |
+| Cascode xcref on xref2, gate on the VGS loop's node g | g sits near 0.41 V at tt and 0.47 V at ss_cold, so xref2's drain is held near 0.15 to 0.2 V, close to the diode's own VGS, at every supply. The PTAT part then moves by 1.5 % from 1.08 to 1.32 V with 2 um mirrors (1.0 % with 5 um mirrors) instead of 8.5 %. |
 | xref1, xref2 and the kick copy a quarter as wide | At ff and 85 C the old diode sat at a VGS of 73 mV, 2.4 VT, out of the saturation of weak inversion, so the PTAT part rose 30 % from 27 to 85 C at ff against 23.5 % at ss. The narrower pair keeps the diode above 4 VT, and the PTAT part rises 24.7 to 25.4 % at every process. |
 | Outputs of whole diode fingers | The kit's mirror ratio is not linear in finger width (a 22 um finger carried 6 % more than a 20 um diode finger's share), so every output finger copies its diode's width. The mirrors were first made 5 um long, which took the reference's supply slope from 1.3 % to 0.9 %, but their 40 pF of gate held the tail 1 % above its operating point for more than 1 us after en (enable bench at tt and ss_hot), so they are 2 um long again. |
 | Bank drivers on the vb_cas pin | The tank's supply pin feeds only static CMOS, so it takes no current but switching charge. The switches' gate drive is then 1.2 V at every supply. The base switch is still driven by en. |
@@ -532,7 +532,7 @@ changed reference (private runs as above, on the circuits of commit 85318fc), is
 
 | Path | Drift over 1.08 to 1.32 V or -20 to 85 C |
 |---|---|
-| reference output | 1 % of the tail over the supply range, about 0.7 code |
+| reference output | 1.4 % of the tail over the supply range with 2 um mirrors, about 1 code |
 | DAC through its own supply pin | 0.7 % of the tail over the supply range, about 0.5 code |
 | pair's need with the supply (LNA, L2 return) | about 0.5 code |
 | temperature slope of midscale against the need | up to 2.5 codes at the corners of the range |
@@ -549,7 +549,7 @@ The worst depth over cap codes 0, 16 and 31 is given where all three were read.
 |---|---|---|
 | 1 | PTAT core cascoded from g, 5 um PMOS, bank drivers on a fixed 1.2 V | tt: cap code 16 drifts 1 code at 1.08 and 1.32 V (27.4 and 33.2 dB) but 2 codes at -20 C (26.6 dB); ff: 3 codes at 85 C (21.3 dB) |
 | 2 | attempt 1 with the PTAT diode pair a quarter as wide and a PTAT share of 56 % (kept, commit 85318fc) | tt: 23.7 dB at -20 C, 24.2 dB at 1.08 V (cap code 0, whose centre moves by 0.07 % and leaves 28 dB even at the best code); the sign-off results are in the README |
-| 3 | attempt 2 with a sink from the reference's output that grows with vdd (rppd from vdd into a 1:1 NMOS mirror, about 8 uA/V), output scaled up by 8 % | ss_hot 24.8 dB (from 21.8 dB), ss_cold 24.5 dB (unchanged), ff, 85 C, 1.32 V 16.3 dB, ff_cold 20.5 dB (from 29.9 dB); not kept |
+| 3 | attempt 2 with a sink from the reference's output that grows with vdd (rppd from vdd into a 1:1 NMOS mirror, about 8 uA/V), output scaled up by 8 % | ss_hot 24.8 dB, ss_cold 24.5 dB, ff, 85 C, 1.32 V 16.3 dB, ff_cold 20.5 dB, against 21.8, 24.5, 17.8 and 29.9 dB for attempt 2 in the signoff run on commit 8ad8d00; not kept |
 
 Attempt 3 shows that what is left is not the supply. At 85 C the ss process needs about two codes
 more than the reference gives at 1.08 V, while the ff process needs two to three codes less at
@@ -561,3 +561,43 @@ moves by 0.14 % from 27 to -20 C at 1.08 V (27.2 dB at the best code). A referen
 follows the process of the pair (for example a replica of the pair device in the loop), and a
 return of L2 that does not follow vdd, are the next steps. Rows field_depth, field_depth_fast_hot
 and field_depth_mismatch stay pending with their best figures.
+
+## Start-up from en
+
+With the reference stopped by en, as first planned, en started both loops at once. The start-up
+kicks charged the mirrors faster than the loops could take them back, and the tail overshot. The
+enable bench (en rising after the biases, no input, DAC code 63 at cap code 0, 1.5 us after en)
+gave at tt a peak tail current 5.8 times its operating point and 2.5 V peak to peak across the bank
+on the circuits of a577ccf, and 2.5 times and 1.8 V with the reference held off vdd (commit
+e477398 less the change below, `signoff sim` of enable at tt). With 5 um mirrors the burst was gone
+but the tail stayed 1 % high for more than 1 us, which is why the mirrors are 2 um long.
+
+The reference now runs whatever en is, and en only releases the DAC: with en low, the DAC's own
+switch holds iref at ground, every sink is off and the bank's switches are open. When en rises,
+the settled reference charges the sinks' gates, and the tail rises without overshoot (peak ratio
+1.00). With en low the reference draws about 0.1 mA from vdd, which the notch-off state did not
+draw before. The reference still needs vb_pair before en rises, as the notch interface rework
+notes.
+
+## Headroom at the slow corners, reference held off vdd
+
+Margin out of triode (VDS less VDSAT, mV) from operating points of the extracted chain on the
+circuits of commit e477398, cap code 16, DAC codes 48 and 63 (private deck after the reviewer's
+optable script; the pair and the sink are read on one extracted finger each). The reference does
+not depend on the DAC code.
+
+| Device | ss_cold, code 48 | ss_cold, code 63 | ss_hot, code 48 | ss_hot, code 63 |
+|---|---|---|---|---|
+| pair, a side | 170 | 173 | 128 | 132 |
+| pair, b side | 721 | 725 | 651 | 658 |
+| DAC unit sink | 108 | 99 | 97 | 86 |
+| reference xcref | 233 | 233 | 128 | 128 |
+| reference xref2 | 78 | 78 | 78 | 78 |
+| reference xref1 (diode) | 151 | 151 | 51 | 51 |
+| reference xvgs2 | 57 | 57 | 113 | 113 |
+| reference xmir1, xmir2, xmir3 | 398, 682, 628 | 398, 682, 628 | 341, 673, 624 | 341, 673, 624 |
+| reference xpc1, xpc2, xmirc3 | 352, 141, 671 | 352, 141, 671 | 253, 236, 699 | 253, 236, 699 |
+| sink diode xdiode | 89 | 89 | 36 | 36 |
+
+The sink diode sits below 50 mV at ss_hot, as it did before the change (R5.1's review found 37 mV
+on the earlier reference too), under the replica cascode xcas, which runs in triode by design.
