@@ -514,7 +514,7 @@ Three changes answer the paths above.
 | Change | Reason |
 |---|---|
 | Cascode xcref on xref2, gate on the VGS loop's node g | g sits near 0.41 V at tt and 0.47 V at ss_cold, so xref2's drain is held near 0.15 to 0.2 V, close to the diode's own VGS, at every supply. The PTAT part then moves by 1.5 % from 1.08 to 1.32 V with 2 um mirrors (1.0 % with 5 um mirrors) instead of 8.5 %. |
-| xref1, xref2 and the kick copy a quarter as wide | At ff and 85 C the old diode sat at a VGS of 73 mV, 2.4 VT, out of the saturation of weak inversion, so the PTAT part rose 30 % from 27 to 85 C at ff against 23.5 % at ss. The narrower pair keeps the diode above 4 VT, and the PTAT part rises 24.7 to 25.4 % at every process. |
+| xref1 and xref2 a quarter as wide | At ff and 85 C the old diode sat at a VGS of 73 mV, 2.4 VT, out of the saturation of weak inversion, so the PTAT part rose 30 % from 27 to 85 C at ff against 23.5 % at ss. The narrower pair keeps the diode above 4 VT, and the PTAT part rises 24.7 to 25.4 % at every process. The kick's pull-down xkickdn keeps its 120 um, four times xref1, so that it ends the kick sooner. |
 | Outputs of whole diode fingers | The kit's mirror ratio is not linear in finger width (a 22 um finger carried 6 % more than a 20 um diode finger's share), so every output finger copies its diode's width. The mirrors were first made 5 um long, which took the reference's supply slope from 1.3 % to 0.9 %, but their 40 pF of gate held the tail 1 % above its operating point for more than 1 us after en (enable bench at tt and ss_hot), so they are 2 um long again. |
 | Bank drivers on the vb_cas pin | The tank's supply pin feeds only static CMOS, so it takes no current but switching charge. The switches' gate drive is then 1.2 V at every supply. The base switch is still driven by en. |
 
