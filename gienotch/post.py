@@ -183,6 +183,7 @@ def enable(folder):
         "tail_voltage_settle_ns": voltage_settle * 1e9,
     }
 
+
 BENCHES = {"ac": ac, "centre": centre, "dac": dac, "ring63": ring63, "startup": startup, "enable": enable}
 
 

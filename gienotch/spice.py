@@ -404,13 +404,17 @@ class Reader:
         self._write_log([f"> {text}"])
         output = self.engine.command(text)
         self._write_log(output)
-        self._check_temperature(text, output)
-        if any("transient op" in line.lower() for line in output):
-            self.fallbacks += 1
+        self._screen(text, output)
         plot = self.engine.current_plot()
         if plot == "const":
             raise SimulationError(f"'{text}' made no plot")
         return plot
+
+    def _screen(self, text, output):
+        """An analysis's output checked for its temperature, and its transient fallbacks counted."""
+        self._check_temperature(text, output)
+        if any("transient op" in line.lower() for line in output):
+            self.fallbacks += 1
 
     def _check_temperature(self, text, output):
         if self.condition is None:
@@ -534,9 +538,7 @@ class Reader:
         self._write_log([f"> {text}"])
         output = self.engine.command(text)
         self._write_log(output)
-        self._check_temperature(text, output)
-        if any("transient op" in line.lower() for line in output):
-            self.fallbacks += 1
+        self._screen(text, output)
 
     def _spectrum(self, vector, frequencies):
         for plot in self.engine.plots():
