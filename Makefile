@@ -7,7 +7,7 @@ DRAWN := notch_tank notch_dac
 
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: setup run check test layout signoff desense sweep datasheet move
+.PHONY: setup run check test layout signoff desense sweep datasheet move flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -61,3 +61,10 @@ datasheet-model-%: setup layout
 
 datasheet-curves: setup layout
 	signoff sim benches/targets.toml curves --corner tt --samples 0 --out build/datasheet/curves
+
+# the serial interface through the stock flow alone, and the picture of the routed block in doc/
+FLOW_RUN := build/notch_spi
+flow: setup
+	@mkdir -p $(FLOW_RUN)
+	SIGNOFF_DIR=$(FLOW_RUN) $(PYTHON) -m gienotch.flow
+	$(KLAYOUT_PYTHON) layout/render.py $(FLOW_RUN)/orfs/results/ihp-sg13g2/notch_spi/base/6_final.gds doc/notch_spi_layout.png 600

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, field, measure, model, procedure, spice
+import subprocess
+
+from . import blocks, field, measure, model, procedure, serial, spice
 from .measure import MeasureError
 from .procedure import TraceError
 from .spice import SimulationError
@@ -753,9 +755,177 @@ def run_move():
     note("\n".join(lines))
 
 
+# the serial bench: the interface inside ngspice writes the trimmed codes, then the blocker is read with the
+# notch off and on at cap code 16, and across a channel change to cap code 31
+SERIAL_CHAIN = spice.PROJECT / "benches" / "chain_serial.sp"
+SERIAL_RTL = (spice.PROJECT / "benches" / "notch_spi_cosim.sv", spice.PROJECT / "designs" / "src" / "notch_spi" / "notch_spi.sv")
+SERIAL_CODES = (16, 31)
+SERIAL_GAP = 20e-9
+SERIAL_ENABLE_SETTLE = 300e-9
+CHANGE_LEAD = 6.5e-9
+CHANGE_RUN = 20e-9
+# the level before the change, fitted once the burst has run 4 ns
+CHANGE_REFERENCE = (2.5e-9, 0.5e-9)
+# one transient spans the frames, so its step is set by trap's truncation error rather than a fixed 2 ps. A
+# relative tolerance of 2e-5 holds it near 1.7 ps while the tones run, where the tones bench's fixed step
+# would, and lets it grow between them
+SERIAL_RELTOL = 2e-5
+SERIAL_STEP = 100e-12
+SERIAL_MAX_STEP = 1e-9
+# the bursts' sources in series from emf to ground: a tone or blocker starts with one source and is cancelled
+# by a second of opposite sign a whole number of periods later
+BURST_SOURCES = ("vt1", "vt1x", "vb1", "vb1x", "vt2", "vt2x", "vb2", "vb2x", "vt3", "vb3")
+DSOURCE_UNREAD = "was not read successfully"
+
+
+def _burst_sources():
+    names = ["vsrc", *BURST_SOURCES]
+    nodes = ["emf", *(f"burst{index}" for index in range(1, len(names))), "0"]
+    lines = [f"vsrc emf {nodes[1]} dc 0 ac 1"]
+    for index, name in enumerate(BURST_SOURCES, start=1):
+        lines.append(f"{name} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 0 1e9 0)")
+    return lines
+
+
+def _cancel_time(start, frequency, length):
+    """Start plus the whole number of periods nearest the length, where a second source cancels the first."""
+    return start + round(length * frequency) / frequency
+
+
+def serial_interface(vvp, source):
+    """The master and the interface, for the deck of the transient only: icarus runs once in a process."""
+    return (
+        "amaster [rst_n cs_n sclk sdi] master",
+        "ainterface [rst_n cs_n sclk sdi] [sdo en_q c4_q c3_q c2_q c1_q c0_q d5_q d4_q d3_q d2_q d1_q d0_q] interface",
+        f'.model master d_source(input_file="{source}")',
+        f'.model interface d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+    )
+
+
+def compile_interface(path):
+    command = ["iverilog", "-g2012", "-o", str(path), *map(str, SERIAL_RTL)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise SimulationError("iverilog is not installed") from None
+    if done.returncode != 0 or not path.is_file():
+        raise SimulationError("the interface did not compile: " + (done.stderr.strip() or done.stdout.strip())[-500:])
+
+
+def serial_schedule(working_codes):
+    """The master's frames and the bursts' times: notch off and on at cap code 16, then the change to 31."""
+    master = serial.Master()
+    master.release_reset(SERIAL_GAP)
+    master.wait(SERIAL_GAP)
+    master.write(serial.TABLE + 16, working_codes[16])
+    master.wait(SERIAL_GAP)
+    master.write(serial.CAP_CODE, 16)
+
+    bursts = {}
+    master.wait(SERIAL_GAP)
+    bursts["off"] = master.now
+    master.wait(TONE_STOP + SERIAL_GAP)
+    enable = master.write(serial.CONTROL, serial.EN | serial.AUTO)
+
+    bursts["on"] = enable + SERIAL_ENABLE_SETTLE
+    master.wait(bursts["on"] + TONE_STOP + SERIAL_GAP - master.now)
+    master.write(serial.TABLE + 31, working_codes[31])
+    master.wait(SERIAL_GAP)
+    change = master.write(serial.CAP_CODE, 31)
+    bursts["change"] = change - CHANGE_LEAD
+    return master, bursts, enable, change
+
+
+def set_bursts(reader, bursts, centres):
+    tone, blocker = measure.dbm_to_peak(TONE_DBM), measure.dbm_to_peak(BLOCKER_DBM)
+    plan = {
+        "vt1": (tone, TONE_HZ, bursts["off"]), "vb1": (blocker, centres[16], bursts["off"]),
+        "vt2": (tone, TONE_HZ, bursts["on"]), "vb2": (blocker, centres[16], bursts["on"]),
+        "vt3": (tone, TONE_HZ, bursts["change"]), "vb3": (blocker, centres[31], bursts["change"]),
+    }
+    for name, (amplitude, frequency, start) in list(plan.items()):
+        if name.endswith("3"):
+            continue
+        plan[name + "x"] = (-amplitude, frequency, _cancel_time(start, frequency, TONE_STOP))
+    for name, (amplitude, frequency, start) in plan.items():
+        reader.alter(f"@{name}[sin] = [ 0 {amplitude:.6e} {frequency:.6e} {start:.9e} ]")
+
+
+def run_serial():
+    run_folder = folder()
+    vvp, source = run_folder / "notch_spi.vvp", run_folder / "master.txt"
+    compile_interface(vvp)
+    log = run_folder / "ngspice.log"
+    log.write_text("")
+
+    # the tester's trim, in the fast mode that the fast bench holds to the full one, on the chain without the
+    # interface, because a process can run the compiled interface only once
+    deck = spice.environment_deck(sources=_burst_sources(), title="gienotch serial bench", chain=SERIAL_CHAIN)
+    (run_folder / "serial_trim.sp").write_text("\n".join(deck) + "\n")
+    reader = spice.Reader(deck, log=log)
+    start = time.process_time()
+    results = {result.cap_code: result for result in trim_all(reader, SERIAL_CODES, trim=procedure.fast_trim)}
+    figure("trim_cpu_s", time.process_time() - start)
+    missing = [code for code, result in results.items() if not result.found]
+    if missing:
+        raise TraceError(f"cap codes {missing} have no working code, so the interface has nothing to write")
+    codes = {code: result.working_code for code, result in results.items()}
+    centres = {code: result.centre for code, result in results.items()}
+
+    # the same deck with the interface and the master's frames; the same seed gives the same mismatch draw, and
+    # the trim's first reading, taken again at the end, shows it
+    master, bursts, enable, change = serial_schedule(codes)
+    master.write_source(source)
+    deck = deck[:-1] + list(serial_interface(vvp, source)) + [f".options reltol={SERIAL_RELTOL:g}"] + deck[-1:]
+    (run_folder / "serial.sp").write_text("\n".join(deck) + "\n")
+    first = reader.first
+    reader = spice.Reader(deck, log=log)
+    reader.first = first
+    if any(DSOURCE_UNREAD in line for line in log.read_text().splitlines()):
+        raise SimulationError("the master's d_source file was not read")
+
+    set_bursts(reader, bursts, centres)
+    reader.alter("vserial dc = 1")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    pins = ["v(en)"] + [f"v(c{bit})" for bit in range(5)] + [f"v(d{bit})" for bit in range(6)]
+    stop = change + CHANGE_RUN
+    start = time.process_time()
+    run = reader.transient(0, 0, False, SERIAL_STEP, stop, ["v(bufout)", *pins], max_step=SERIAL_MAX_STEP, method=METHOD)
+    figure("transient_cpu_s", time.process_time() - start)
+    figure("transient_points", run["time"].size)
+    if any(DSOURCE_UNREAD in line for line in log.read_text().splitlines()):
+        raise SimulationError("the master's d_source file was not read")
+
+    # the codes at the pins in each window
+    levels = {name[2:-1]: run[name] for name in pins}
+    for name, at, expected in (("off", bursts["off"], (0, 16, 32)), ("on", bursts["on"], (1, 16, codes[16])),
+                               ("change", stop, (1, 31, codes[31]))):
+        found = measure.pin_codes(run["time"], levels, at, vdd)
+        if found != expected:
+            raise TraceError(f"the pins read en, cap, dac {found} in the {name} window, not {expected}")
+
+    def window(begin):
+        return begin + TONE_WINDOW[0], begin + TONE_WINDOW[1]
+
+    _, blocker_off = measure.tone_amplitudes(run["time"], run["v(bufout)"], [TONE_HZ, centres[16]], *window(bursts["off"]))
+    tone_on, blocker_on = measure.tone_amplitudes(run["time"], run["v(bufout)"], [TONE_HZ, centres[16]], *window(bursts["on"]))
+    figure("rejection_db", measure.rejection_db(blocker_off, blocker_on))
+    figure("gain_4g_db", measure.gain_db(tone_on, measure.dbm_to_peak(TONE_DBM)))
+
+    settle, final_db = measure.notch_settle_time(run["time"], run["v(bufout)"], TONE_HZ, centres[31], change,
+                                                 (change - CHANGE_REFERENCE[0], change - CHANGE_REFERENCE[1]))
+    figure("change_depth_db", final_db)
+    if settle is None:
+        raise TraceError(f"the notch did not settle at cap code 31 within {CHANGE_RUN * 1e9:.0f} ns of the change")
+    figure("change_settle_ns", settle * 1e9)
+
+    reader.alter("vserial dc = 0")
+    finish(reader)
+
 BENCHES = {
     "model": run_model, "fast": run_fast, "curves": run_curves, "trim": run_trim, "ring": run_ring, "tones": run_tones,
     "desense": run_desense, "noise": run_noise, "sweep": run_sweep, "field": run_field, "move": run_move,
+    "serial": run_serial,
 }
 
 

@@ -456,3 +456,56 @@ def band_settle_time(time, signal, start, final, tolerance=0.01, quiet=0.0):
         return None
     share = excess[last] / (excess[last] - excess[last + 1])
     return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
+def pin_codes(time, levels, at, vdd):
+    """en, cap code and DAC code at one time from the pins' voltages, refused while a pin is between levels.
+
+    levels maps en, c0 to c4 and d0 to d5 to their traces.
+    """
+    names = ["en"] + [f"c{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(6)]
+    if not vdd > 0:
+        raise MeasureError("the supply is not positive")
+    bits = {}
+    for name in names:
+        if name not in levels:
+            raise MeasureError(f"the pin {name} has no trace")
+        trace_time, trace = transient(time, levels[name])
+        if not trace_time[0] <= at <= trace_time[-1]:
+            raise MeasureError(f"{at:.4g} s is outside the run")
+        share = float(np.interp(at, trace_time, trace)) / vdd
+        if 0.1 < share < 0.9:
+            raise MeasureError(f"the pin {name} is at {share:.0%} of the supply, between levels")
+        bits[name] = int(share >= 0.5)
+    cap = sum(bits[f"c{bit}"] << bit for bit in range(5))
+    dac = sum(bits[f"d{bit}"] << bit for bit in range(6))
+    return bits["en"], cap, dac
+
+
+def notch_settle_time(time, signal, tone_hz, blocker_hz, change, reference, rejection_db=25.0, window=1e-9, hop=0.25e-9):
+    """Time after a code change until the blocker stays rejected by rejection_db against its level before it.
+
+    The blocker's amplitude is fitted with the tone over windows of the given length, stepped by hop from the
+    change to the end of the run; the reference level is fitted over the reference window before the change.
+    Returns the settle time, None if the last window is still above the level, and the depth in the last window.
+    """
+    time, signal = transient(time, signal)
+    if not reference[1] <= change:
+        raise MeasureError("the reference window does not end before the change")
+    if not change + window <= time[-1]:
+        raise MeasureError("the run ends within one window of the change")
+    _, before = tone_amplitudes(time, signal, [tone_hz, blocker_hz], *reference)
+    if not before > 0:
+        raise MeasureError("the blocker before the change has no amplitude")
+    level = before / 10 ** (rejection_db / 20)
+
+    count = math.floor((time[-1] - window - change) / hop * (1 + 1e-12))
+    starts = change + hop * np.arange(count + 1)
+    amplitudes = np.array([tone_amplitudes(time, signal, [tone_hz, blocker_hz], start, start + window)[1] for start in starts])
+    final_db = 20 * math.log10(before / amplitudes[-1])
+    above = np.nonzero(amplitudes > level)[0]
+    if above.size == 0:
+        return window, final_db
+    if above[-1] == amplitudes.size - 1:
+        return None, final_db
+    return float(starts[above[-1]] + hop + window - change), final_db

@@ -185,7 +185,7 @@ def test_output_currents_command(tmp_path, capsys):
 
 
 def source_line():
-    lines = [line for line in spice.CHAIN.read_text().splitlines() if re.match(r"rsrc\s", line, re.IGNORECASE)]
+    lines = [line for line in (spice.CHAIN.parent / "board.sp").read_text().splitlines() if re.match(r"rsrc\s", line, re.IGNORECASE)]
     assert len(lines) == 1, "the chain needs exactly one source resistor rsrc"
     return lines[0]
 

@@ -1,0 +1,7 @@
+# the sdc sets propagated clocks once the tree is built
+set ::clock_tree_built 1
+source $::env(NOTCH_SPI_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,16 @@
+// trim interface whose pins never leave zero
+module notch_spi (
+    input  logic       rst_n,
+    input  logic       sclk,
+    input  logic       cs_n,
+    input  logic       sdi,
+    output logic       sdo,
+    output logic       en,
+    output logic [4:0] c,
+    output logic [5:0] d
+);
+  assign sdo = 1'b0;
+  assign en = 1'b0;
+  assign c = '0;
+  assign d = '0;
+endmodule

@@ -25,6 +25,10 @@ production tester finds the notch with a test tone and trims the pair's tail cur
   pad                  Ls
                        |
                       vss
+
+  rst_n, sclk, cs_n, sdi --> notch_spi --> en, c0 to c4, d0 to d5
+                                 |
+                                sdo
 ```
 
 The notch follows the current-mode notch at the cascode source of A. Vallese, "Analysis and Design
@@ -45,6 +49,13 @@ cascode's gate has its own pin, so that the cascode source, and with it the notc
 not follow vdd, and the bank's switch drivers run from the same pin, so that the switches'
 resistance does not follow vdd either.
 
+The codes come from notch_spi, a mode-0 SPI slave in the kit's standard cells (designs/), so that a
+radar SoC sets the notch over a serial bus and the tester writes the calibration table on chip. Its
+register map holds the control bits en and auto, the cap code, a manual DAC code and one DAC code
+for each of the 32 cap codes. In auto mode the DAC code follows the table entry of the current cap
+code, and en, c and d are loaded from flops on one edge, so that the analog never sees a mix of an
+old and a new code. The datasheet gives the register map and the serial timing.
+
 The core, notch_tank and notch_dac, is drawn with klayout.db scripts on the kit's PCells
 (layout/), checked for DRC and LVS, and simulated from its capacitance extraction in every row of
 the chain. Everything else stays schematic, with estimated wire loads and junction areas.
@@ -60,6 +71,7 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 | buffer | no | source follower into the 50 ohm test pad |
 | mixer_iq | no | load only: the RF transconductors of the I and Q mixers |
 | gienotch | no | top: lna, notch, buffer |
+| notch_spi | stock flow | serial trim interface: register map, calibration table, code flops (SystemVerilog, routed by the stock OpenROAD flow) |
 
 | Pin | Level | Use |
 |---|---|---|
@@ -68,9 +80,12 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 | bufout | 50 ohm load | test buffer output |
 | vdd | 1.2 V (1.08 to 1.32 V) | LNA and notch supply |
 | vddb | as vdd | buffer supply, not counted in the IP's power |
-| en | CMOS | notch on when high, raised after the bias pins are present |
-| c0 to c4 | CMOS | cap code, a higher code lowers the notch |
-| d0 to d5 | CMOS | DAC code, 0.5 to 1.5 times the nominal tail current |
+| rst_n | CMOS | asynchronous reset of notch_spi, active low |
+| sclk, cs_n, sdi | CMOS | SPI mode 0 into notch_spi, sclk up to 50 MHz |
+| sdo | CMOS | read data of notch_spi, low outside the data bits of a read |
+| en | CMOS | notch on when high, raised after the bias pins are present; driven by notch_spi |
+| c0 to c4 | CMOS | cap code, a higher code lowers the notch; driven by notch_spi |
+| d0 to d5 | CMOS | DAC code, 0.5 to 1.5 times the nominal tail current; driven by notch_spi |
 | vb_lna | 1.2 V through 50 ohm | M1 bias replica |
 | vb_cas | 1.2 V through 50 ohm | cascode gate and supply of the bank's switch drivers, above vdd at the lowest supply |
 | vb_pair | 0.82 V through 50 ohm | pair gates |
@@ -170,6 +185,7 @@ chain's configuration:
 | `make -j5 datasheet` | the model at each corner and the datasheet's traces at tt, then the plots in doc/ from those runs and from `make sweep` |
 | `make desense` | the blocker level for 1 dB of desense at tt, notch on and off |
 | `make move` | a change of temperature and supply inside one ngspice run against runs loaded at that condition, on the chain at tt with two mismatch samples (about 75 s of CPU) |
+| `make flow` | notch_spi through the stock OpenROAD flow alone, with the picture of the routed block in doc/ (about 4 minutes of wall time on 2 threads) |
 
 `.ci/run` installs what it needs and runs `make check`.
 
@@ -186,14 +202,17 @@ signoff/pending, which holds each row not yet met and each part not yet built, w
 
 | Folder | Contents |
 |---|---|
+| designs/ | the RTL of notch_spi (designs/src/notch_spi) and its flow configuration and SDC (designs/ihp-sg13g2/notch_spi), laid out as the stock flow keeps its own designs |
 | circuits/ | one block a file: coil, lna, notch_tank, notch_dac, notch_ref, notch, buffer, mixer_iq and the top gienotch |
 | layout/ | the klayout.db scripts of notch_tank and notch_dac, and the PNG renderer |
-| benches/ | ngspice decks; chain.sp holds the chain with its loads, supplies, bias sources and code pins, and model/ the model's block decks |
-| gienotch/ | the tester procedure and its fast mode, the transistor reader, the measurements, the command benches, the notch model with its block runs, and the plot script |
+| benches/ | ngspice decks; chain.sp holds the chain with its code pins, board.sp its loads, supplies and bias sources, chain_serial.sp the chain with notch_spi on its code pins, logic/ the interface's testbench and reference model, and model/ the model's block decks |
+| gienotch/ | the tester procedure and its fast mode, the transistor reader, the measurements, the command benches (with the serial master, the logic runner and the flow script), the notch model with its block runs, and the plot script |
 | tests/ | Python tests; tests/cases/ holds the test circuits and data the project wrote, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet with its plots, the design review, the design notes and the layout pictures |
 
-Tools used: ngspice 45 (with its shared library for the transistor reader), the IHP SG13G2 kit,
+Tools used: ngspice 45 (with its shared library for the transistor reader, and d_cosim with Icarus for
+the serial bench), Icarus Verilog, Yosys with its built-in slang reader, the stock OpenROAD flow
+under `$FLOW_HOME`, the IHP SG13G2 kit,
 KLayout's Python module, `signoff` (with Magic and netgen for extraction and LVS), Python 3 with
 numpy, matplotlib and pytest.

@@ -273,6 +273,63 @@ code 0, -4.12 mS at code 32 and -5.52 mS at code 63. |Z_x| is 13.5 ohm at 5.5 GH
 Model block runs (extracted DAC with its reference, loaded by the extracted tank), from `make
 datasheet` on commit 2f9e6b9.
 
+## Serial trim interface
+
+notch_spi sets the analog code pins from a mode-0 SPI port. It holds the control bits, the cap code,
+a manual DAC code and a calibration table of one DAC code for each of the 32 cap codes, which the
+tester writes once. In auto mode the DAC code follows the table entry of the current cap code, so
+firmware changes the channel with one cap-code write. en, c and d are flops loaded on the same
+rising edge as the register write that moves them, so the analog never sees a mix of an old and a
+new code. The block is SystemVerilog in the kit's standard cells (designs/src/notch_spi), and the
+stock OpenROAD flow places and routes it.
+
+| Port | Direction | Use |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low |
+| sclk, cs_n, sdi | in | SPI mode 0, sclk up to 50 MHz |
+| sdo | out | read data, low outside the data bits of a read |
+| en, c[4:0], d[5:0] | out | the analog pins en, c0 to c4 and d0 to d5, from flops |
+
+A frame is 16 bits, most significant first, sampled on rising sclk edges while cs_n is low. Bit 15
+is 1 for a read, bits 14:8 hold the address and bits 7:0 the data. A write takes effect on the 16th
+rising edge of its frame. A frame whose cs_n rises before the 16th edge changes nothing, and edges
+after the 16th are ignored until cs_n rises again. A read returns the addressed register on sdo
+during bits 7:0 of the same frame, each bit changed on the falling edge before the rising edge that
+samples it.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x00 | control | bit 0 en, bit 1 auto | 0 |
+| 0x01 | cap code | 4:0 | 0 |
+| 0x02 | manual DAC code | 5:0 | 32 |
+| 0x20 + k | table entry of cap code k (k = 0 to 31) | 5:0 | 32 |
+| 0x7F | identification, read only | 7:0 | 0x4E |
+
+Undefined bits read 0. Writes to undefined or read-only addresses change nothing, and reads of
+undefined addresses return 0. After reset the pins hold en low, cap code 0 and DAC code 32.
+
+### Serial timing
+
+The flow times the block against these budgets, with a 5 % derate at the kit's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) corners (designs/ihp-sg13g2/notch_spi/constraint.sdc).
+
+| Parameter | Value |
+|---|---|
+| sclk period | 20 ns at least |
+| sdi valid after the falling sclk edge | 5 ns at most |
+| cs_n falling before the first rising sclk edge | half a period at least |
+| cs_n rising after the last falling sclk edge | half a period at least |
+| sdo valid before the rising sclk edge | 5 ns, for the master's setup and the board |
+| rst_n released before a frame starts | half a period at least |
+
+### Use
+
+The tester trims each cap code and writes its working code into the table entry (0x20 + k). Firmware
+then writes 0x03 to the control register (en and auto) and selects the channel by writing the cap
+code. The bias pins must be present before en is written high.
+
+FLOW_AND_CHANNEL_PLACEHOLDER
+
 ## Blocker desense
 
 `make desense` finds, at tt, the blocker level at 5.5 GHz that lowers a -50 dBm, 4 GHz tone by

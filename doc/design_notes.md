@@ -601,3 +601,35 @@ not depend on the DAC code.
 
 The sink diode sits below 50 mV at ss_hot, as it did before the change (R5.1's review found 37 mV
 on the earlier reference too), under the replica cascode xcas, which runs in triode by design.
+
+## Icarus runs once in a process
+
+The first serial bench loaded the chain with the interface and trimmed on it. Every .ac reading
+starts with an operating point, and d_cosim ran the compiled interface at the first one. Each later
+analysis printed "This VVP simulation has already run and can not be reused", and after the deck
+was reset the interface gave no outputs at all ("mismatched XSPICE/co-simulator output counts:
+13/0"). The trim now runs on the serial chain without the interface and its master, and the same
+deck with them is loaded afterwards for the one transient. Both load the same header with the same
+seed, so the mismatch draw is the same, and the trim's first reading, taken again on the second
+deck at the end, shows it.
+
+## One transient across the frames
+
+Five frames at 50 MHz and the settling after en take about 2.1 us, which at the tones bench's fixed
+2 ps step is about a million points at 8 ms each. The tones now run only in three bursts, each
+started by one sine source and cancelled a whole number of periods later by a second of opposite
+sign, and the step is left to trap's truncation error between them. At the deck's relative
+tolerance of 1e-4 that error let the step grow to 3 ps inside a burst, and the rejection of a 7 ns
+on-run at tt fell from 30.66 dB (fixed 2 ps) to 27.53 dB, because trap shifts the high-Q notch
+(batch runs of the serial chain at cap code 16 and code 41, circuits of commit 90ea9d7). At 2e-5
+the step stays near 1.7 ps inside a burst and the same run gave 30.49 dB, while between bursts it
+grows to 1 ns. The transient at tt then took 313 s of CPU for 24,088 points.
+
+## Frame flops and a reset at time zero
+
+The frame counter, the shift register and sdo are cleared asynchronously by rst_n and cs_n
+together. A testbench that drives cs_n high and rst_n low from time zero gives that clear no edge
+in Icarus, so the frame flops stay unknown in the RTL run until cs_n first rises, while silicon
+clears them on the level. The logic bench leaves its inputs unknown until its reset step, as a
+real power-up does, and the synthesized netlist, whose flops start unknown, passes the same reset
+test.
