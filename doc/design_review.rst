@@ -577,3 +577,70 @@ node of the reference neither ring nor overshoot, ring63 settles in 5.89 ns at f
 DAC keeps a span of 2.822 and a smallest step of 0.925 LSB at tt. The sink diode xdiode sits 37 mV
 from triode at ss_hot, as before the change, under the replica cascode that the design notes
 describe.
+
+Review of the serial trim interface
+-----------------------------------
+
+The RTL of notch_spi and its logic, flow and serial benches were reviewed against the interface's
+contract before the CI run, by a reviewer with no part in them, who planted each slip below in a
+copy of the project and ran the bench that should catch it. The RTL met the contract. The logic
+bench caught the planted fault of the table read with the old cap code (1,122 failures), and the
+serial bench refused the same slip at the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - d driven by a mux of the table and the manual code instead of flops: 0 failures in the logic
+       bench on the RTL and the netlist, and the serial bench saw the same pins, because neither
+       simulation has delays. A cap-code write in auto mode could glitch d through other entries.
+     - serious
+     - The logic and flow benches trace each bit of en, c and d back through buffers, inverters
+       and hold-repair delay cells to a kit flop, on the synthesized and on the routed netlist,
+       and count every other pin. The slip now gives 6 failures.
+     - Row ``logic_bench``, project row ``flow_pins_from_flops``, ``tests/test_logic.py``, ``tests/test_flow.py``.
+   * - S2
+     - sdi's input delays deleted from the SDC: all 49 sdi paths became unconstrained, check_setup
+       passed and the slow setup slack rose from 1.72 to 3.74 ns.
+     - serious
+     - The slack script counts the setup and hold paths from sdi and cs_n and the setup paths
+       from rst_n, and the flow bench fails when any of them is missing or unconstrained (49 of 49
+       sdi paths with the slip, on the routed result of an earlier run). rst_n's removal paths stay
+       untimed, as the SDC says.
+     - Bench ``flow``, ``tests/test_flow.py``.
+   * - S3
+     - sdo launched on rising edges: 0 failures, because the testbench read sdo only just before
+       each rising edge.
+     - minor
+     - The testbench also checks sdo just after each rising edge against its value just before.
+       The slip now gives 3,436 failures.
+     - Row ``logic_bench``.
+   * - S4
+     - A frame counter that does not hold at 16 re-arms after 48 edges; the longest frame in the
+       bench had 24 edges.
+     - minor
+     - Frames of 32, 33, 47, 48, 49 and 64 edges, those of 32 or more with a second cap-code write
+       after edge 16. The slip now gives 4,276 failures.
+     - Row ``logic_bench``.
+   * - S5
+     - The serial bench read a pin at 1.2 times vdd (a bridge with the wrong high level) as a valid
+       bit and passed with 31.71 dB of rejection.
+     - minor
+     - The pins must stay within 10 % of ground or of vdd over every measured window, and hold one
+       code there.
+     - ``tests/test_serial.py``, bench ``serial``.
+
+The same review found sound: the frame decode with the last bit taken from sdi on the 16th edge,
+the table page, undefined and read-only addresses, the table write that also moves d in auto mode,
+the reset values, sdo on falling edges 8 to 15, the SDC's budgets (sdo setup slack 3.74 ns, cs_n
+recovery 8.61 ns and removal 10.89 ns, rst_n 7.70 ns against its 10 ns bound, code pins within
+0.2 ns of each other, worst hold slack 0.13 ns at the fast corner, no exception hiding a path), the
+routed netlist through the logic bench with 0 failures, the serial deck's port and bit order with
+c and d moving on one step 1.07 ns after the master's edge, and notch_settle_time on synthetic
+traces within the 0.75 ns that its window and hop allow.

@@ -766,6 +766,8 @@ CHANGE_LEAD = 6.5e-9
 CHANGE_RUN = 20e-9
 # the level before the change, fitted once the burst has run 4 ns
 CHANGE_REFERENCE = (2.5e-9, 0.5e-9)
+# the code flops and the pins' edges take about 1.2 ns after the master's edge
+PIN_SETTLE = 2e-9
 # one transient spans the frames, so its step is set by trap's truncation error rather than a fixed 2 ps. A
 # relative tolerance of 2e-5 holds it near 1.7 ps while the tones run, where the tones bench's fixed step
 # would, and lets it grow between them
@@ -893,19 +895,28 @@ def run_serial():
     run = reader.transient(0, 0, False, SERIAL_STEP, stop, ["v(bufout)", *pins], max_step=SERIAL_MAX_STEP, method=METHOD)
     figure("transient_cpu_s", time.process_time() - start)
     figure("transient_points", run["time"].size)
+    marks = {"reset": 0.0, "off burst": bursts["off"], "en": enable, "on burst": bursts["on"],
+             "after on burst": bursts["on"] + TONE_STOP, "change burst": bursts["change"], "change": change}
+    counts = np.histogram(run["time"], bins=[*marks.values(), stop])[0]
+    note("points from " + ", ".join(f"{name}: {count}" for name, count in zip(marks, counts)))
     if any(DSOURCE_UNREAD in line for line in log.read_text().splitlines()):
         raise SimulationError("the master's d_source file was not read")
 
-    # the codes at the pins in each window
-    levels = {name[2:-1]: run[name] for name in pins}
-    for name, at, expected in (("off", bursts["off"], (0, 16, 32)), ("on", bursts["on"], (1, 16, codes[16])),
-                               ("change", stop, (1, 31, codes[31]))):
-        found = measure.pin_codes(run["time"], levels, at, vdd)
-        if found != expected:
-            raise TraceError(f"the pins read en, cap, dac {found} in the {name} window, not {expected}")
-
     def window(begin):
         return begin + TONE_WINDOW[0], begin + TONE_WINDOW[1]
+
+    # the codes on the pins over each window that is measured
+    levels = {name[2:-1]: run[name] for name in pins}
+    reference = (change - CHANGE_REFERENCE[0], change - CHANGE_REFERENCE[1])
+    for name, span, expected in (
+        ("notch-off", window(bursts["off"]), (0, 16, 32)),
+        ("notch-on", window(bursts["on"]), (1, 16, codes[16])),
+        ("before the change", reference, (1, 16, codes[16])),
+        ("after the change", (change + PIN_SETTLE, stop), (1, 31, codes[31])),
+    ):
+        found = measure.pin_codes(run["time"], levels, *span, vdd)
+        if found != expected:
+            raise TraceError(f"the pins hold en, cap, dac {found} in the {name} window, not {expected}")
 
     _, blocker_off = measure.tone_amplitudes(run["time"], run["v(bufout)"], [TONE_HZ, centres[16]], *window(bursts["off"]))
     tone_on, blocker_on = measure.tone_amplitudes(run["time"], run["v(bufout)"], [TONE_HZ, centres[16]], *window(bursts["on"]))
@@ -913,7 +924,7 @@ def run_serial():
     figure("gain_4g_db", measure.gain_db(tone_on, measure.dbm_to_peak(TONE_DBM)))
 
     settle, final_db = measure.notch_settle_time(run["time"], run["v(bufout)"], TONE_HZ, centres[31], change,
-                                                 (change - CHANGE_REFERENCE[0], change - CHANGE_REFERENCE[1]))
+                                                 reference)
     figure("change_depth_db", final_db)
     if settle is None:
         raise TraceError(f"the notch did not settle at cap code 31 within {CHANGE_RUN * 1e9:.0f} ns of the change")

@@ -5,12 +5,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gienotch import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ihp-sg13g2" / "notch_spi"
 STAGE = Path("ihp-sg13g2") / "notch_spi" / "base"
 NUM_CORES = 2
 SCENES = ("slow", "fast")
 CHECKS = ("setup", "hold")
+# the removal of rst_n is untimed by design
+INPUT_CHECKS = (("sdi", "setup"), ("sdi", "hold"), ("cs_n", "setup"), ("cs_n", "hold"), ("rst_n", "setup"))
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -118,6 +122,37 @@ def slack_table(text):
     return table
 
 
+def input_paths(text):
+    """Paths and unconstrained paths from each input and check, from final_slack.tcl's output."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("input "):
+            continue
+        match = re.fullmatch(r"input (\S+) (setup|hold) paths (\d+) unconstrained (\d+)\s*", line)
+        if not match:
+            raise FlowError(f"unexpected line in the input paths: {line.strip()!r}")
+        key = (match.group(1), match.group(2))
+        if key in found:
+            raise FlowError(f"the {key[1]} paths from {key[0]} appear twice")
+        found[key] = (int(match.group(3)), int(match.group(4)))
+
+    for port, check in INPUT_CHECKS:
+        if (port, check) not in found:
+            raise FlowError(f"no count of the {check} paths from {port}")
+        total, unconstrained = found[(port, check)]
+        # an input delay given for one of min and max alone leaves the other with no path at all
+        if total == 0:
+            raise FlowError(f"no {check} paths from {port}")
+        if unconstrained > total:
+            raise FlowError(f"more unconstrained than all {check} paths from {port}")
+    return found
+
+
+def unconstrained_inputs(found):
+    """The required inputs and checks that have unconstrained paths, in words."""
+    return [f"{found[key][1]} of {found[key][0]} {key[1]} paths from {key[0]}" for key in INPUT_CHECKS if found[key][1]]
+
+
 def worst_slacks(table):
     return {scene: min(table[(scene, check)] for check in CHECKS) for scene in SCENES}
 
@@ -145,7 +180,11 @@ def main():
 
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={DESIGN / 'config.mk'}", f"WORK_HOME={work}",
          f"NUM_CORES={NUM_CORES}"], work / "flow.log")
+    return judge(work)
 
+
+def judge(work):
+    """Prints the figures of the finished flow run in work."""
     # routed block
     logs = work / "logs" / STAGE
     route_log = read(logs / "5_2_route.log")
@@ -154,21 +193,35 @@ def main():
     read(work / "reports" / STAGE / "drt_antennas.log")
     antenna = antenna_violations(route_log)
     cells, area = cell_usage(read(logs / "6_report.log"))
+    try:
+        stray = logic.pins_not_from_flops(work / "results" / STAGE / "6_final.v")
+    except logic.LogicError as error:
+        raise FlowError(str(error)) from None
 
     # slack at each corner
     environment = dict(os.environ, NOTCH_SPI_RUN=str(work))
     run(["openroad", "-no_init", "-threads", str(NUM_CORES), "-exit", str(DESIGN / "final_slack.tcl")],
         work / "final_slack.log", environment)
-    table = slack_table(read(work / "final_slack.log"))
+    timing = read(work / "final_slack.log")
+    unconstrained = unconstrained_inputs(input_paths(timing))
+    if unconstrained:
+        raise FlowError("unconstrained paths: " + ", ".join(unconstrained))
+    table = slack_table(timing)
     slack = worst_slacks(table)
 
     details = ", ".join(f"{scene} {check} {value:.4f} ns" for (scene, check), value in table.items())
     print(f"drc {drc}, antenna {antenna}; {details}", file=sys.stderr)
+    for pin, source in stray.items():
+        print(f"{pin} is driven by {source}, not from a flop", file=sys.stderr)
     print(f"violations = {drc + antenna}")
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.2f}")
+    print(f"pins_not_from_flops = {len(stray)}")
+    # no locked row holds this figure, so the exit status carries it as well
+    if stray:
+        raise FlowError(f"{len(stray)} code pins are not driven from flops")
     return 0
 
 

@@ -43,6 +43,27 @@ write_verilog -noattr -noexpr -nohex -nodec {netlist}
 
 INSTANCE = re.compile(r"^\s*sg13g2_\w+\s+\S+\s*\(", re.MULTILINE)
 
+# code pins and their widths
+CODE_PINS = {"en": 1, "c": 5, "d": 6}
+
+KIT_FLOPS = {"sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1",
+             "sg13g2_sdfrbp_1", "sg13g2_sdfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_2"}
+FLOP_OUTPUTS = ("Q", "Q_N")
+
+# cells a code pin may pass through on its way from a flop, as their input and output pins. The
+# delay cells are there because hold repair inserts them as buffers.
+PASSING = {**{f"sg13g2_buf_{size}": ("A", "X") for size in (1, 2, 4, 8, 16)},
+           **{f"sg13g2_dlygate4sd{step}_1": ("A", "X") for step in (1, 2, 3)},
+           **{f"sg13g2_inv_{size}": ("A", "Y") for size in (1, 2, 4, 8, 16)}}
+
+# every pin of the kit's cells that drives its net, including tri-state outputs and the bus holder
+DRIVING_PINS = {"X", "Y", "Z", "Q", "Q_N", "GCLK", "L_HI", "L_LO", "SH"}
+
+DECLARATIONS = ("input", "output", "inout", "wire")
+TOKEN = re.compile(r"\\(?P<escaped>\S+)|(?P<constant>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+)"
+                    r"|(?P<name>[A-Za-z_][\w$]*)|(?P<number>\d+)|(?P<mark>[()\[\]{},;.:=#])")
+SPACE = re.compile(r"\s*")
+
 
 class LogicError(Exception):
     pass
@@ -146,6 +167,266 @@ def cell_count(netlist):
     return count
 
 
+def tokens(text):
+    """Tokens of a structural netlist as (kind, text), without comments and attributes."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", " ", text, flags=re.DOTALL)
+    found, position = [], SPACE.match(text).end()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise LogicError(f"unreadable netlist text: {text[position:position + 40]!r}")
+        kind, word = match.lastgroup, match[match.lastgroup]
+        # an escaped name that needs no escape is the same net as the plain name
+        if kind == "escaped":
+            kind, word = "name", word if re.fullmatch(r"[A-Za-z_][\w$]*", word) else "\\" + word
+        found.append((kind, word))
+        position = SPACE.match(text, match.end()).end()
+    return found
+
+
+def constant_bits(word):
+    """Bits of a sized or unsized constant, most significant first, as (None, value)."""
+    size, _, rest = word.partition("'")
+    base, digits = rest.lstrip("sS")[0].lower(), rest.lstrip("sS")[1:].replace("_", "").lower()
+    if base == "d":
+        if not digits.isdigit():
+            raise LogicError(f"unreadable constant {word!r}")
+        digits, base = format(int(digits), "b"), "b"
+    step = {"b": 1, "o": 3, "h": 4}[base]
+    bits = []
+    for digit in digits:
+        if digit in "xz?":
+            bits += [digit.replace("?", "z")] * step
+        elif int(digit, 16) >= 1 << step:
+            raise LogicError(f"unreadable constant {word!r}")
+        else:
+            bits += list(format(int(digit, 16), f"0{step}b"))
+    width = int(size) if size else max(len(bits), 32)
+    bits = ["0"] * (width - len(bits)) + bits[-width:]
+    return [(None, bit) for bit in bits]
+
+
+def bit_name(bit):
+    name, index = bit
+    if name is None:
+        return f"the constant {index}"
+    return name if index is None else f"{name}[{index}]"
+
+
+class Statement:
+    """Cursor over the tokens of one statement of a netlist."""
+
+    def __init__(self, words, ranges):
+        self.words, self.position, self.ranges = words, 0, ranges
+
+    def text(self):
+        return " ".join(word for _, word in self.words)[:80]
+
+    def fail(self):
+        raise LogicError(f"unreadable netlist statement: {self.text()!r}")
+
+    def peek(self, ahead=0):
+        index = self.position + ahead
+        return self.words[index] if index < len(self.words) else (None, None)
+
+    def take(self, kind=None, word=None):
+        found = self.peek()
+        if found[0] is None or kind and found[0] != kind or word and found[1] != word:
+            self.fail()
+        self.position += 1
+        return found[1]
+
+    def done(self):
+        return self.position == len(self.words)
+
+    def span(self):
+        """A range [first:last] as the two numbers, in the order written."""
+        self.take("mark", "[")
+        first = int(self.take("number"))
+        self.take("mark", ":")
+        last = int(self.take("number"))
+        self.take("mark", "]")
+        return first, last
+
+    def bits(self):
+        """Bits of an expression, most significant first."""
+        kind, word = self.peek()
+        if kind == "constant":
+            self.position += 1
+            return constant_bits(word)
+        if word == "{":
+            self.position += 1
+            if self.peek()[0] == "number" and self.peek(1)[1] == "{":
+                count = int(self.take("number"))
+                bits = self.bits()
+                self.take("mark", "}")
+                return bits * count
+            bits = self.bits()
+            while self.peek()[1] == ",":
+                self.position += 1
+                bits += self.bits()
+            self.take("mark", "}")
+            return bits
+        name = self.take("name")
+        declared = self.ranges.get(name)
+        if self.peek()[1] == "[":
+            if declared is None:
+                self.fail()
+            if self.peek(2)[1] == "]":
+                self.take("mark", "[")
+                first = last = int(self.take("number"))
+                self.take("mark", "]")
+            else:
+                first, last = self.span()
+            if not all(min(declared) <= index <= max(declared) for index in (first, last)):
+                raise LogicError(f"{name}[{first}:{last}] is outside its declared range in {self.text()!r}")
+        elif declared is None:
+            return [(name, None)]
+        else:
+            first, last = declared
+        step = 1 if last >= first else -1
+        return [(name, index) for index in range(first, last + step, step)]
+
+
+def module_statements(text, top=TOP):
+    """Token lists of the statements of the top module, the header first."""
+    words = tokens(text)
+    start = next((index for index in range(len(words) - 1)
+                  if words[index] == ("name", "module") and words[index + 1] == ("name", top)), None)
+    if start is None:
+        raise LogicError(f"the netlist holds no module {top}")
+    statements, current, depth = [], [], 0
+    for kind, word in words[start:]:
+        if (kind, word) == ("name", "endmodule"):
+            if current:
+                raise LogicError(f"module {top} ends inside a statement: {' '.join(part for _, part in current)[:80]!r}")
+            return statements
+        if word == ";" and depth == 0:
+            statements.append(current)
+            current = []
+            continue
+        depth += {"(": 1, ")": -1}.get(word, 0) if kind == "mark" else 0
+        current.append((kind, word))
+    raise LogicError(f"module {top} has no endmodule")
+
+
+def netlist_drivers(text, top=TOP):
+    """Drivers of each net bit of a flat gate netlist, and the bits of its outputs."""
+    statements = module_statements(text, top)
+    ranges, directions = {}, {}
+
+    # declarations first, since a net may be used ahead of them
+    for words in statements[1:]:
+        if words and words[0][1] in DECLARATIONS:
+            statement = Statement(words, ranges)
+            direction = statement.take("name")
+            declared = statement.span() if statement.peek()[1] == "[" else None
+            while True:
+                name = statement.take("name")
+                if name in ranges and ranges[name] != declared:
+                    raise LogicError(f"{name} is declared twice with different ranges")
+                ranges[name] = declared
+                if direction != "wire":
+                    directions[name] = direction
+                if statement.done():
+                    break
+                statement.take("mark", ",")
+
+    drivers = {}
+    for name, direction in directions.items():
+        if direction != "output":
+            for bit in Statement([("name", name)], ranges).bits():
+                drivers.setdefault(bit, []).append(("input",))
+
+    for words in statements[1:]:
+        if not words or words[0][1] in DECLARATIONS:
+            continue
+        statement = Statement(words, ranges)
+        if words[0] == ("name", "assign"):
+            statement.take()
+            targets = statement.bits()
+            statement.take("mark", "=")
+            sources = statement.bits()
+            if not statement.done() or len(targets) != len(sources):
+                raise LogicError(f"unreadable or unequal assignment: {statement.text()!r}")
+            for target, source in zip(targets, sources):
+                drivers.setdefault(target, []).append(("assign", source))
+            continue
+
+        cell = statement.take("name")
+        instance = statement.take("name")
+        if not cell.startswith("sg13g2_"):
+            raise LogicError(f"{instance} is a {cell}, not a cell of the kit")
+        statement.take("mark", "(")
+        connections = {}
+        while statement.peek()[1] != ")":
+            if connections:
+                statement.take("mark", ",")
+            statement.take("mark", ".")
+            pin = statement.take("name")
+            statement.take("mark", "(")
+            bits = [] if statement.peek()[1] == ")" else statement.bits()
+            statement.take("mark", ")")
+            if pin in connections or len(bits) > 1:
+                raise LogicError(f"pin {pin} of {instance} is connected twice or to a bus")
+            connections[pin] = bits
+        statement.take("mark", ")")
+        if not statement.done():
+            statement.fail()
+        for pin, bits in connections.items():
+            if pin in DRIVING_PINS and bits:
+                drivers.setdefault(bits[0], []).append(("cell", cell, instance, pin, connections))
+
+    outputs = {name: Statement([("name", name)], ranges).bits()
+               for name, direction in directions.items() if direction == "output"}
+    return drivers, outputs
+
+
+def pin_source(drivers, bit):
+    """None where the bit comes from a kit flop through buffers and inverters alone, else what drives it."""
+    seen = set()
+    while bit not in seen:
+        seen.add(bit)
+        if bit[0] is None:
+            return bit_name(bit)
+        found = drivers.get(bit, [])
+        if not found:
+            return f"nothing on {bit_name(bit)}"
+        if len(found) > 1:
+            return f"{len(found)} drivers on {bit_name(bit)}"
+        if found[0][0] == "input":
+            return f"the input {bit_name(bit)}"
+        if found[0][0] == "assign":
+            bit = found[0][1]
+            continue
+        _, cell, instance, pin, connections = found[0]
+        if cell in KIT_FLOPS and pin in FLOP_OUTPUTS:
+            return None
+        through = PASSING.get(cell)
+        if not through or pin != through[1] or not connections.get(through[0]):
+            return f"{pin} of {cell} {instance}"
+        bit = connections[through[0]][0]
+    return f"a loop through {bit_name(bit)}"
+
+
+def pins_not_from_flops(path):
+    """Code pins that no kit flop drives through buffers and inverters alone, each with what drives it."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"missing netlist: {path}")
+    drivers, outputs = netlist_drivers(path.read_text(errors="replace"))
+    stray = {}
+    for name, width in CODE_PINS.items():
+        expected = [(name, None)] if width == 1 else [(name, index) for index in range(width)]
+        if sorted(outputs.get(name, []), key=str) != sorted(expected, key=str):
+            raise LogicError(f"{path} has no output {name} of {width} bits")
+        for bit in expected:
+            source = pin_source(drivers, bit)
+            if source:
+                stray[bit_name(bit)] = source
+    return stray
+
+
 def simulate(label, sources, directory, timeout=TIMEOUT):
     """Compiles the bench on the given design sources, runs it, and returns its counts and output."""
     program = directory / f"{label}.vvp"
@@ -193,11 +474,19 @@ def main():
         values, output = simulate("netlist", [*models, netlist], directory)
         report("netlist", values, output)
         results["netlist"] = values
+
+        stray = pins_not_from_flops(netlist)
+        if stray:
+            listed = ", ".join(f"{pin} by {source}" for pin, source in stray.items())
+            print(f"netlist: code pins not driven from flops: {listed}", flush=True)
+        else:
+            print("netlist: en, c and d are driven from flops", flush=True)
     except (LogicError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
     failures, unknown_outputs = combine(results)
+    failures += len(stray)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
     return 0

@@ -458,10 +458,11 @@ def band_settle_time(time, signal, start, final, tolerance=0.01, quiet=0.0):
     return float(times[last] + share * (times[last + 1] - times[last]) - start)
 
 
-def pin_codes(time, levels, at, vdd):
-    """en, cap code and DAC code at one time from the pins' voltages, refused while a pin is between levels.
+def pin_codes(time, levels, start, stop, vdd, margin=0.1):
+    """en, cap code and DAC code held on the pins over a window, refused if a pin leaves its level.
 
-    levels maps en, c0 to c4 and d0 to d5 to their traces.
+    levels maps en, c0 to c4 and d0 to d5 to their traces. Each sample in the window must lie within
+    margin times vdd of ground or of vdd, and each pin must hold one level over the window.
     """
     names = ["en"] + [f"c{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(6)]
     if not vdd > 0:
@@ -471,12 +472,18 @@ def pin_codes(time, levels, at, vdd):
         if name not in levels:
             raise MeasureError(f"the pin {name} has no trace")
         trace_time, trace = transient(time, levels[name])
-        if not trace_time[0] <= at <= trace_time[-1]:
-            raise MeasureError(f"{at:.4g} s is outside the run")
-        share = float(np.interp(at, trace_time, trace)) / vdd
-        if 0.1 < share < 0.9:
-            raise MeasureError(f"the pin {name} is at {share:.0%} of the supply, between levels")
-        bits[name] = int(share >= 0.5)
+        if not trace_time[0] <= start <= stop <= trace_time[-1]:
+            raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+        inside = (trace_time >= start) & (trace_time <= stop)
+        shares = np.concatenate([np.interp([start, stop], trace_time, trace), trace[inside]]) / vdd
+        low, high = np.abs(shares) <= margin, np.abs(shares - 1) <= margin
+        if np.all(low):
+            bits[name] = 0
+        elif np.all(high):
+            bits[name] = 1
+        else:
+            worst = shares[~(low | high)] if np.any(~(low | high)) else shares
+            raise MeasureError(f"the pin {name} leaves its level in the window (at {worst[0]:.0%} of the supply)")
     cap = sum(bits[f"c{bit}"] << bit for bit in range(5))
     dac = sum(bits[f"d{bit}"] << bit for bit in range(6))
     return bits["en"], cap, dac

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -131,3 +132,102 @@ def test_bench_catches_stuck_pins(signoff):
 def test_bench_run_that_does_not_finish(signoff, case, message):
     with pytest.raises(LogicError, match=message):
         logic.simulate("case", [CASES / case], signoff)
+
+
+def test_bench_catches_sdo_on_rising_edges(signoff):
+    rtl = logic.RTL.read_text()
+    launch = "always_ff @(negedge sclk or negedge frame_rst_n)"
+    assert launch in rtl
+    (signoff / "rising.sv").write_text(rtl.replace(launch, launch.replace("negedge sclk", "posedge sclk")))
+    values, output = logic.simulate("rising", [signoff / "rising.sv"], signoff)
+    assert values["failures"] > 0
+    assert re.search(r"logic fail \[.*\] sdo after rising edge \d+ is", output)
+
+
+def test_bench_catches_a_count_that_wraps(signoff):
+    rtl = logic.RTL.read_text()
+    hold = "end else if (count != FRAME_DONE) begin"
+    assert hold in rtl
+    (signoff / "wrap.sv").write_text(rtl.replace(hold, "end else begin"))
+    values, output = logic.simulate("wrap", [signoff / "wrap.sv"], signoff)
+    assert values["failures"] > 0
+    assert "long frames" in logic.failures_by_case(output)
+
+
+# code pins traced back to their flops
+
+def test_pins_straight_from_flops():
+    assert logic.pins_not_from_flops(CASES / "pins_from_flops.v") == {}
+
+
+def test_pins_through_buffers_and_an_inverter():
+    assert logic.pins_not_from_flops(CASES / "pins_buffered.v") == {}
+
+
+def test_pins_from_a_mux_and_an_aoi():
+    assert logic.pins_not_from_flops(CASES / "pins_mux.v") == {"d[0]": "X of sg13g2_mux2_1 _14_",
+                                                                "d[1]": "Y of sg13g2_a21oi_1 _15_"}
+
+
+def variant(tmp_path, case, old, new):
+    text = (CASES / case).read_text()
+    assert old in text
+    path = tmp_path / case
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("case, old, new, stray", [
+    ("pins_from_flops.v", "sg13g2_dfrbpq_1 _01_", "sg13g2_dlhq_1 _01_", {"en": "Q of sg13g2_dlhq_1 _01_"}),
+    ("pins_from_flops.v", "assign c = cap_code;", "assign c = {cap_code[4:1], sdi};", {"c[0]": "the input sdi"}),
+    ("pins_from_flops.v", "assign c = cap_code;", "assign c = {cap_code[4:1], 1'b1};", {"c[0]": "the constant 1"}),
+    ("pins_from_flops.v", ".Q(d[5])", ".Q()", {"d[5]": "nothing on d[5]"}),
+    ("pins_from_flops.v", "assign c = cap_code;", "assign c = cap_code;\n  assign d[3] = en;",
+     {"d[3]": "2 drivers on d[3]"}),
+    ("pins_buffered.v", "(.A(net4),", "(.A(\\d_inverted[5] ),", {"d[5]": "a loop through \\d_inverted[5]"}),
+    ("pins_buffered.v", "sg13g2_buf_1 output1", "sg13g2_and2_1 output1", {"en": "X of sg13g2_and2_1 output1"}),
+])
+def test_pins_not_from_flops(tmp_path, case, old, new, stray):
+    assert logic.pins_not_from_flops(variant(tmp_path, case, old, new)) == stray
+
+
+def test_pins_from_the_inverted_output(tmp_path):
+    flop = "sg13g2_dfrbpq_1 \\d[5]$_DFFE_PN0P_  (.RESET_B(rst_n), .D(d[4]), .Q(net4)"
+    netlist = variant(tmp_path, "pins_buffered.v", flop, flop.replace("dfrbpq", "dfrbp").replace(".Q(net4)", ".Q(), .Q_N(net4)"))
+    assert logic.pins_not_from_flops(netlist) == {}
+
+
+@pytest.mark.parametrize("case, old, new, message", [
+    ("pins_from_flops.v", "endmodule", "", "no endmodule"),
+    ("pins_from_flops.v", "assign c = cap_code;\n", "assign c = cap_code\n", "unreadable or unequal"),
+    ("pins_from_flops.v", ".Q(en)", ".Q(en>", "unreadable netlist text"),
+    ("pins_from_flops.v", "module notch_spi(", "module notch(", "no module notch_spi"),
+    ("pins_from_flops.v", "output [5:0] d;", "output [4:0] d;", "different ranges"),
+    ("pins_from_flops.v", "assign c = cap_code;", "assign c = cap_code[3:0];", "unequal"),
+    ("pins_from_flops.v", ".D(c[4])", ".D(cap_code[7])", "outside its declared range"),
+    ("pins_from_flops.v", ".D(d[0])", ".D(d[1:0])", "bus"),
+    ("pins_from_flops.v", "output en;\n  wire en;\n", "", "no output en"),
+    ("pins_buffered.v", "sg13g2_buf_1 output1", "buffer output1", "not a cell of the kit"),
+    ("pins_buffered.v", "sg13g2_buf_1 output1 (.A(net3),", "sg13g2_buf_1 output1 (net3,", "unreadable netlist statement"),
+])
+def test_garbled_netlist(tmp_path, case, old, new, message):
+    with pytest.raises(LogicError, match=message):
+        logic.pins_not_from_flops(variant(tmp_path, case, old, new))
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(LogicError, match="missing netlist"):
+        logic.pins_not_from_flops(tmp_path / "notch_spi_gates.v")
+
+
+def test_bench_counts_stray_pins_as_failures(signoff, monkeypatch, capsys):
+    clean = {"frames": 1119, "checks": 75550, "failures": 0, "unknown_outputs": 0}
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: tool)
+    monkeypatch.setattr(logic, "cell_models", lambda: [])
+    monkeypatch.setattr(logic, "liberty", lambda: signoff / "cells.lib")
+    monkeypatch.setattr(logic, "simulate", lambda label, sources, directory: (clean, ""))
+    monkeypatch.setattr(logic, "synthesize", lambda directory, library: CASES / "pins_mux.v")
+    assert logic.main() == 0
+    output = capsys.readouterr().out
+    assert "code pins not driven from flops: d[0] by X of sg13g2_mux2_1 _14_, d[1] by Y of sg13g2_a21oi_1 _15_" in output
+    assert "failures = 2\n" in output

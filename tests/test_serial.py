@@ -86,25 +86,43 @@ def pin_traces(en, cap, dac, vdd, time):
 
 def test_pin_codes():
     time = np.linspace(0, 1e-9, 11)
-    assert measure.pin_codes(time, pin_traces(1, 16, 41, 1.2, time), 0.5e-9, 1.2) == (1, 16, 41)
-    assert measure.pin_codes(time, pin_traces(0, 1, 32, 1.08, time), 0.5e-9, 1.08) == (0, 1, 32)
-    assert measure.pin_codes(time, pin_traces(1, 31, 1, 1.32, time), 0.5e-9, 1.32) == (1, 31, 1)
+    assert measure.pin_codes(time, pin_traces(1, 16, 41, 1.2, time), 0.2e-9, 0.8e-9, 1.2) == (1, 16, 41)
+    assert measure.pin_codes(time, pin_traces(0, 1, 32, 1.08, time), 0.2e-9, 0.8e-9, 1.08) == (0, 1, 32)
+    assert measure.pin_codes(time, pin_traces(1, 31, 1, 1.32, time), 0, 1e-9, 1.32) == (1, 31, 1)
 
 
-def test_pin_codes_refuses_a_pin_between_levels_and_a_missing_pin():
+def test_pin_codes_refuses_a_pin_off_its_levels():
     time = np.linspace(0, 1e-9, 11)
+    # a pin moving inside the window
     levels = pin_traces(1, 16, 41, 1.2, time)
     levels["d3"] = np.linspace(0, 1.2, 11)
     with pytest.raises(measure.MeasureError):
-        measure.pin_codes(time, levels, 0.5e-9, 1.2)
+        measure.pin_codes(time, levels, 0.2e-9, 0.8e-9, 1.2)
+    # a pin that steps cleanly inside the window
+    levels["d3"] = np.where(time < 0.5e-9, 0.0, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.pin_codes(time, levels, 0.2e-9, 0.8e-9, 1.2)
+    # pins above the supply or below ground
+    for wrong in (1.2 * 1.2, -0.3):
+        levels = pin_traces(1, 16, 41, 1.2, time)
+        levels["c2"] = np.full(time.size, wrong)
+        with pytest.raises(measure.MeasureError):
+            measure.pin_codes(time, levels, 0.2e-9, 0.8e-9, 1.2)
+    # a high level read against a lower supply
+    with pytest.raises(measure.MeasureError):
+        measure.pin_codes(time, pin_traces(1, 16, 41, 1.32, time), 0.2e-9, 0.8e-9, 1.08)
+
+
+def test_pin_codes_refuses_a_missing_pin_and_a_bad_window():
+    time = np.linspace(0, 1e-9, 11)
     levels = pin_traces(1, 16, 41, 1.2, time)
     del levels["c4"]
     with pytest.raises(measure.MeasureError):
-        measure.pin_codes(time, levels, 0.5e-9, 1.2)
+        measure.pin_codes(time, levels, 0.2e-9, 0.8e-9, 1.2)
     with pytest.raises(measure.MeasureError):
-        measure.pin_codes(time, pin_traces(1, 16, 41, 1.2, time), 2e-9, 1.2)
+        measure.pin_codes(time, pin_traces(1, 16, 41, 1.2, time), 0.5e-9, 2e-9, 1.2)
     with pytest.raises(measure.MeasureError):
-        measure.pin_codes(time, pin_traces(1, 16, 41, 1.2, time), 0.5e-9, float("nan"))
+        measure.pin_codes(time, pin_traces(1, 16, 41, 1.2, time), 0.2e-9, 0.8e-9, float("nan"))
 
 
 TONE, BLOCKER = 4e9, 5.4e9

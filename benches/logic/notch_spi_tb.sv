@@ -20,6 +20,7 @@ module notch_spi_tb;
   logic [7:0] manual_values[8] = '{8'd0, 8'd63, 8'd21, 8'd42, 8'hff, 8'hc0, 8'h7f, 8'd32};
   logic [6:0] undefined_addresses[10] = '{7'h03, 7'h04, 7'h08, 7'h10, 7'h1f, 7'h40, 7'h41, 7'h5f, 7'h60, 7'h7e};
   int short_edges[3] = '{1, 8, 15};
+  int long_edges[14] = '{17, 18, 19, 20, 21, 22, 23, 24, 32, 33, 47, 48, 49, 64};
   logic [7:0] cap_sequence[9] = '{8'd0, 8'd31, 8'd1, 8'd30, 8'd16, 8'd15, 8'd5, 8'hc6, 8'd5};
 
   logic rst_n;
@@ -105,11 +106,15 @@ module notch_spi_tb;
   endtask
 
   // a frame of the given number of rising edges. A positive reset_after pulses rst_n after that
-  // many edges with cs_n still low.
-  task automatic frame(input logic [15:0] word, input int edges = 16, input int gap = 2 * HALF, input int reset_after = 0);
+  // many edges with cs_n still low. With decoy_tail set, each 16 edges past the 16th carry a write
+  // of a new cap code in place of random bits, so an interface that decodes them moves c.
+  task automatic frame(input logic [15:0] word, input int edges = 16, input int gap = 2 * HALF, input int reset_after = 0,
+                       input bit decoy_tail = 1'b0);
     logic read_frame;
     logic [7:0] expected_data;
     logic expected_sdo;
+    logic held_sdo;
+    logic [15:0] decoy;
 
     read_frame = word[15];
     expected_data = model.read(word[14:8]);
@@ -122,6 +127,7 @@ module notch_spi_tb;
       expected_sdo = read_frame && rise >= 9 && rise <= 16 ? expected_data[16-rise] : 1'b0;
       check_sdo($sformatf("at rising edge %0d", rise), expected_sdo);
       check_pins($sformatf("before rising edge %0d", rise));
+      held_sdo = sdo;
 
       if (rise == 16 && !read_frame) begin
         model.write(word[14:8], word[7:0]);
@@ -131,10 +137,12 @@ module notch_spi_tb;
       #SETTLE;
       moving = 1'b0;
       check_pins($sformatf("after rising edge %0d", rise));
+      check_sdo($sformatf("after rising edge %0d", rise), held_sdo);
 
       #(HALF - SETTLE);
       sclk = 1'b0;
-      sdi = rise < 16 ? word[15-rise] : $random(seed);
+      if (rise == 16) decoy = {1'b0, CAP, 3'b000, ~model.cap};
+      sdi = rise < 16 ? word[15-rise] : decoy_tail ? decoy[15 - (rise - 16) % 16] : $random(seed);
       #HALF;
 
       if (rise == reset_after) begin
@@ -267,13 +275,15 @@ module notch_spi_tb;
     end
     read_all();
 
+    // from 32 edges on, the tail is a decoy write, which a count that wraps instead of holding at 16
+    // decodes on edge 32 or 48
     case_name = "long frames";
-    for (int extra = 17; extra <= 24; extra++) begin
-      address = random_address(extra % 5);
+    foreach (long_edges[k]) begin
+      address = random_address(long_edges[k] % 5);
       data = $random(seed);
-      frame({1'b0, address, data}, extra);
-      frame({1'b1, address, 8'h00}, extra);
-      frame({1'b1, IDENTIFICATION, 8'hff}, extra);
+      frame({1'b0, address, data}, long_edges[k], 2 * HALF, 0, long_edges[k] >= 32);
+      frame({1'b1, address, 8'h00}, long_edges[k], 2 * HALF, 0, long_edges[k] >= 32);
+      frame({1'b1, IDENTIFICATION, 8'hff}, long_edges[k], 2 * HALF, 0, long_edges[k] >= 32);
     end
     read_all();
 

@@ -16,6 +16,23 @@ if {![check_setup -unconstrained_endpoints -no_clock -multiple_clock -loops -gen
   exit 1
 }
 
+# check_setup passes an input that has lost its delays, since its paths are merely unconstrained, so
+# they are counted here. The removal of rst_n stays untimed, as the sdc sets out.
+foreach {port check delay} {sdi setup max sdi hold min cs_n setup max cs_n hold min rst_n setup max} {
+  if {[llength [get_ports -quiet $port]] != 1} {
+    puts "the design has no port $port"
+    exit 1
+  }
+  set paths [find_timing_paths -from [get_ports $port] -path_delay $delay -unconstrained -group_path_count 100000]
+  set unconstrained 0
+  foreach path $paths {
+    if {[get_property $path slack] eq "INF"} {
+      incr unconstrained
+    }
+  }
+  puts "input $port $check paths [llength $paths] unconstrained $unconstrained"
+}
+
 foreach scene {slow fast} {
   foreach {check delay} {setup max hold min} {
     puts "scene $scene $check"
