@@ -849,8 +849,10 @@ def set_bursts(reader, bursts, centres):
         if name.endswith("3"):
             continue
         plan[name + "x"] = (-amplitude, frequency, _cancel_time(start, frequency, TONE_STOP))
+    # every value goes to ngspice with all its digits: a cancel source off by one part in a million leaves a
+    # tone of microvolts that holds trap's step near 2 ps for the rest of the run
     for name, (amplitude, frequency, start) in plan.items():
-        reader.alter(f"@{name}[sin] = [ 0 {amplitude:.6e} {frequency:.6e} {start:.9e} ]")
+        reader.alter(f"@{name}[sin] = [ 0 {amplitude!r} {frequency!r} {start!r} ]")
 
 
 def run_serial():

@@ -633,3 +633,12 @@ in Icarus, so the frame flops stay unknown in the RTL run until cs_n first rises
 clears them on the level. The logic bench leaves its inputs unknown until its reset step, as a
 real power-up does, and the synthesized netlist, whose flops start unknown, passes the same reset
 test.
+
+## A burst that did not quite cancel
+
+The serial transient at ss_cold took 61,403 points and 832 s of CPU, against 24,088 at tt, and
+one mismatch sample at tt took as long. The steps stayed near 2 ps for hundreds of nanoseconds
+after the notch-off burst. Each cancelling source was given its frequency with seven significant
+digits while its start was computed from the frequency in full, so a centre such as 5.2500123 GHz
+left a tone of a few microvolts running to the end of the run, and the relative tolerance of 2e-5
+followed it. Every source value is now passed with all its digits.
