@@ -762,10 +762,10 @@ SERIAL_RTL = (spice.PROJECT / "benches" / "notch_spi_cosim.sv", spice.PROJECT / 
 SERIAL_CODES = (16, 31)
 SERIAL_GAP = 20e-9
 SERIAL_ENABLE_SETTLE = 300e-9
-CHANGE_LEAD = 6.5e-9
+# the change burst runs 4 ns before the write, as the tones' windows do, and 20 ns after it, so a notch that
+# takes longer to settle fails rather than reading as the run's length
+CHANGE_LEAD = 4e-9
 CHANGE_RUN = 20e-9
-# the level before the change, fitted once the burst has run 4 ns
-CHANGE_REFERENCE = (2.5e-9, 0.5e-9)
 # the code flops and the pins' edges take about 1.2 ns after the master's edge
 PIN_SETTLE = 2e-9
 # one transient spans the frames, so its step is set by trap's truncation error rather than a fixed 2 ps. A
@@ -776,7 +776,7 @@ SERIAL_STEP = 100e-12
 SERIAL_MAX_STEP = 1e-9
 # the bursts' sources in series from emf to ground: a tone or blocker starts with one source and is cancelled
 # by a second of opposite sign a whole number of periods later
-BURST_SOURCES = ("vt1", "vt1x", "vb1", "vb1x", "vt2", "vt2x", "vb2", "vb2x", "vt3", "vb3")
+BURST_SOURCES = ("vt1", "vt1x", "vb1", "vb1x", "vc1", "vc1x", "vt2", "vt2x", "vb2", "vb2x", "vt3", "vb3")
 DSOURCE_UNREAD = "was not read successfully"
 
 
@@ -815,7 +815,12 @@ def compile_interface(path):
 
 
 def serial_schedule(working_codes):
-    """The master's frames and the bursts' times: notch off and on at cap code 16, then the change to 31."""
+    """The master's frames and the bursts' times.
+
+    The notch-off burst holds the blocker at cap code 16's centre, then at cap code 31's, so that both
+    have a notch-off level; the notch-on burst follows en, and the change burst runs across the write
+    of cap code 31.
+    """
     master = serial.Master()
     master.release_reset(SERIAL_GAP)
     master.wait(SERIAL_GAP)
@@ -826,7 +831,8 @@ def serial_schedule(working_codes):
     bursts = {}
     master.wait(SERIAL_GAP)
     bursts["off"] = master.now
-    master.wait(TONE_STOP + SERIAL_GAP)
+    bursts["off 31"] = master.now + TONE_STOP
+    master.wait(2 * TONE_STOP + SERIAL_GAP)
     enable = master.write(serial.CONTROL, serial.EN | serial.AUTO)
 
     bursts["on"] = enable + SERIAL_ENABLE_SETTLE
@@ -840,18 +846,27 @@ def serial_schedule(working_codes):
 
 def set_bursts(reader, bursts, centres):
     tone, blocker = measure.dbm_to_peak(TONE_DBM), measure.dbm_to_peak(BLOCKER_DBM)
+    # name: amplitude, frequency, start and length, with no length for a source that runs to the end
     plan = {
-        "vt1": (tone, TONE_HZ, bursts["off"]), "vb1": (blocker, centres[16], bursts["off"]),
-        "vt2": (tone, TONE_HZ, bursts["on"]), "vb2": (blocker, centres[16], bursts["on"]),
-        "vt3": (tone, TONE_HZ, bursts["change"]), "vb3": (blocker, centres[31], bursts["change"]),
+        "vt1": (tone, TONE_HZ, bursts["off"], 2 * TONE_STOP),
+        "vb1": (blocker, centres[16], bursts["off"], TONE_STOP),
+        "vc1": (blocker, centres[31], bursts["off 31"], TONE_STOP),
+        "vt2": (tone, TONE_HZ, bursts["on"], TONE_STOP),
+        "vb2": (blocker, centres[16], bursts["on"], TONE_STOP),
+        "vt3": (tone, TONE_HZ, bursts["change"], None),
+        "vb3": (blocker, centres[31], bursts["change"], None),
     }
-    for name, (amplitude, frequency, start) in list(plan.items()):
-        if name.endswith("3"):
-            continue
-        plan[name + "x"] = (-amplitude, frequency, _cancel_time(start, frequency, TONE_STOP))
+    values = {}
+    for name, (amplitude, frequency, start, length) in plan.items():
+        values[name] = (amplitude, frequency, start)
+        if length is not None:
+            values[name + "x"] = (-amplitude, frequency, _cancel_time(start, frequency, length))
+    if set(values) != set(BURST_SOURCES):
+        raise SimulationError("the burst plan does not match the deck's burst sources")
+
     # every value goes to ngspice with all its digits: a cancel source off by one part in a million leaves a
     # tone of microvolts that holds trap's step near 2 ps for the rest of the run
-    for name, (amplitude, frequency, start) in plan.items():
+    for name, (amplitude, frequency, start) in values.items():
         reader.alter(f"@{name}[sin] = [ 0 {amplitude!r} {frequency!r} {start!r} ]")
 
 
@@ -909,27 +924,30 @@ def run_serial():
 
     # the codes on the pins over each window that is measured
     levels = {name[2:-1]: run[name] for name in pins}
-    reference = (change - CHANGE_REFERENCE[0], change - CHANGE_REFERENCE[1])
     for name, span, expected in (
-        ("notch-off", window(bursts["off"]), (0, 16, 32)),
+        ("notch-off", (window(bursts["off"])[0], window(bursts["off 31"])[1]), (0, 16, 32)),
         ("notch-on", window(bursts["on"]), (1, 16, codes[16])),
-        ("before the change", reference, (1, 16, codes[16])),
+        ("before the change", (bursts["change"], change), (1, 16, codes[16])),
         ("after the change", (change + PIN_SETTLE, stop), (1, 31, codes[31])),
     ):
         found = measure.pin_codes(run["time"], levels, *span, vdd)
         if found != expected:
             raise TraceError(f"the pins hold en, cap, dac {found} in the {name} window, not {expected}")
 
-    _, blocker_off = measure.tone_amplitudes(run["time"], run["v(bufout)"], [TONE_HZ, centres[16]], *window(bursts["off"]))
-    tone_on, blocker_on = measure.tone_amplitudes(run["time"], run["v(bufout)"], [TONE_HZ, centres[16]], *window(bursts["on"]))
+    def blocker(begin, frequency):
+        return measure.tone_amplitudes(run["time"], run["v(bufout)"], [TONE_HZ, frequency], *window(begin))
+
+    _, blocker_off = blocker(bursts["off"], centres[16])
+    _, blocker_off_31 = blocker(bursts["off 31"], centres[31])
+    tone_on, blocker_on = blocker(bursts["on"], centres[16])
     figure("rejection_db", measure.rejection_db(blocker_off, blocker_on))
     figure("gain_4g_db", measure.gain_db(tone_on, measure.dbm_to_peak(TONE_DBM)))
 
-    settle, final_db = measure.notch_settle_time(run["time"], run["v(bufout)"], TONE_HZ, centres[31], change,
-                                                 reference)
-    figure("change_depth_db", final_db)
+    # the channel change, against cap code 31's blocker with the notch off
+    settle, final_db = measure.notch_settle_time(run["time"], run["v(bufout)"], TONE_HZ, centres[31], change, blocker_off_31)
+    figure("change_rejection_db", final_db)
     if settle is None:
-        raise TraceError(f"the notch did not settle at cap code 31 within {CHANGE_RUN * 1e9:.0f} ns of the change")
+        raise TraceError(f"the blocker at cap code 31 was not held 25 dB under its notch-off level by {CHANGE_RUN * 1e9:.0f} ns after the change")
     figure("change_settle_ns", settle * 1e9)
 
     reader.alter("vserial dc = 0")

@@ -489,27 +489,26 @@ def pin_codes(time, levels, start, stop, vdd, margin=0.1):
     return bits["en"], cap, dac
 
 
-def notch_settle_time(time, signal, tone_hz, blocker_hz, change, reference, rejection_db=25.0, window=1e-9, hop=0.25e-9):
-    """Time after a code change until the blocker stays rejected by rejection_db against its level before it.
+def notch_settle_time(time, signal, tone_hz, blocker_hz, change, notch_off, rejection_db=25.0, window=1e-9, hop=0.25e-9):
+    """Time after a code change until the blocker stays rejection_db under its notch-off amplitude.
 
     The blocker's amplitude is fitted with the tone over windows of the given length, stepped by hop from the
-    change to the end of the run; the reference level is fitted over the reference window before the change.
-    Returns the settle time, None if the last window is still above the level, and the depth in the last window.
+    change to the end of the run. Returns the settle time, None if the last window is still above the level,
+    and the rejection in the last window.
     """
     time, signal = transient(time, signal)
-    if not reference[1] <= change:
-        raise MeasureError("the reference window does not end before the change")
-    if not change + window <= time[-1]:
-        raise MeasureError("the run ends within one window of the change")
-    _, before = tone_amplitudes(time, signal, [tone_hz, blocker_hz], *reference)
-    if not before > 0:
-        raise MeasureError("the blocker before the change has no amplitude")
-    level = before / 10 ** (rejection_db / 20)
+    if not notch_off > 0 or not math.isfinite(notch_off):
+        raise MeasureError("the notch-off amplitude is not a positive number")
+    if not time[0] <= change or not change + window <= time[-1]:
+        raise MeasureError("the change does not lie a window or more before the end of the run")
+    level = notch_off / 10 ** (rejection_db / 20)
 
     count = math.floor((time[-1] - window - change) / hop * (1 + 1e-12))
     starts = change + hop * np.arange(count + 1)
     amplitudes = np.array([tone_amplitudes(time, signal, [tone_hz, blocker_hz], start, start + window)[1] for start in starts])
-    final_db = 20 * math.log10(before / amplitudes[-1])
+    if not np.all(amplitudes > 0):
+        raise MeasureError("a window holds no blocker")
+    final_db = 20 * math.log10(notch_off / amplitudes[-1])
     above = np.nonzero(amplitudes > level)[0]
     if above.size == 0:
         return window, final_db

@@ -135,33 +135,86 @@ def decaying_blocker(before, final, tau, change=10e-9, stop=70e-9, step=2e-12):
     return time, signal, change
 
 
-def expected_settle(before, final, tau, rejection_db=25.0):
-    level = before / 10 ** (rejection_db / 20)
+def expected_settle(before, final, tau, notch_off, rejection_db=25.0):
+    level = notch_off / 10 ** (rejection_db / 20)
     return -tau * math.log((level - final) / (before - final))
 
 
 @pytest.mark.parametrize("tau", [2e-9, 5e-9])
 def test_notch_settle_time_known_decay(tau):
     time, signal, change = decaying_blocker(0.1, 0.001, tau)
-    settle, final_db = measure.notch_settle_time(time, signal, TONE, BLOCKER, change, (change - 3e-9, change - 0.5e-9))
-    expected = expected_settle(0.1, 0.001, tau)
+    settle, final_db = measure.notch_settle_time(time, signal, TONE, BLOCKER, change, 0.1)
+    expected = expected_settle(0.1, 0.001, tau, 0.1)
     # windows of 1 ns stepped by 0.25 ns place the crossing late by up to 1.25 ns
+    assert expected <= settle <= expected + 1.3e-9
+    assert final_db == pytest.approx(40, abs=0.5)
+
+
+def test_notch_settle_time_against_a_lower_notch_off_level():
+    # the old notch already held the blocker 6 dB down, so the level is set by the notch-off amplitude
+    time, signal, change = decaying_blocker(0.05, 0.001, 3e-9)
+    settle, final_db = measure.notch_settle_time(time, signal, TONE, BLOCKER, change, 0.1)
+    expected = expected_settle(0.05, 0.001, 3e-9, 0.1)
     assert expected <= settle <= expected + 1.3e-9
     assert final_db == pytest.approx(40, abs=0.5)
 
 
 def test_notch_settle_time_never_settles():
     time, signal, change = decaying_blocker(0.1, 0.01, 3e-9)
-    settle, final_db = measure.notch_settle_time(time, signal, TONE, BLOCKER, change, (change - 3e-9, change - 0.5e-9))
+    settle, final_db = measure.notch_settle_time(time, signal, TONE, BLOCKER, change, 0.1)
     assert settle is None
     assert final_db == pytest.approx(20, abs=0.5)
 
 
-def test_notch_settle_time_refuses_bad_windows():
+def test_notch_settle_time_refuses_bad_input():
     time, signal, change = decaying_blocker(0.1, 0.001, 3e-9)
+    for notch_off in (0.0, -0.1, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.notch_settle_time(time, signal, TONE, BLOCKER, change, notch_off)
     with pytest.raises(measure.MeasureError):
-        measure.notch_settle_time(time, signal, TONE, BLOCKER, change, (change - 1e-9, change + 1e-9))
+        measure.notch_settle_time(time, signal, TONE, BLOCKER, time[-1] - 0.5e-9, 0.1)
     with pytest.raises(measure.MeasureError):
-        measure.notch_settle_time(time, signal, TONE, BLOCKER, time[-1] - 0.5e-9, (change - 3e-9, change - 0.5e-9))
-    with pytest.raises(measure.MeasureError):
-        measure.notch_settle_time(time[:2], signal[:2], TONE, BLOCKER, change, (change - 3e-9, change - 0.5e-9))
+        measure.notch_settle_time(time[:2], signal[:2], TONE, BLOCKER, change, 0.1)
+
+
+def test_cancel_time_is_a_whole_number_of_periods():
+    from gienotch import bench
+
+    start, frequency = 740e-9, 5.2500123e9
+    stop = bench._cancel_time(start, frequency, 7e-9)
+    periods = (stop - start) * frequency
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+    assert abs(stop - start - 7e-9) <= 0.5 / frequency
+
+
+def test_burst_plan_cancels_exactly_and_follows_the_frames():
+    from gienotch import bench
+
+    lines = []
+
+    class Recorder:
+        def alter(self, text):
+            lines.append(text)
+
+    master, bursts, enable, change = bench.serial_schedule({16: 41, 31: 45})
+    assert bursts["off"] < bursts["off 31"] < enable < bursts["on"] < bursts["change"] < change
+    assert bursts["on"] - enable == pytest.approx(bench.SERIAL_ENABLE_SETTLE)
+    assert change - bursts["change"] == pytest.approx(bench.CHANGE_LEAD)
+
+    centres = {16: 5.2500123456789e9, 31: 4.72e9}
+    bench.set_bursts(Recorder(), bursts, centres)
+    values = {}
+    for line in lines:
+        name = line.split("[")[0].lstrip("@")
+        numbers = [float(text) for text in line.split("=")[1].strip(" []").split()]
+        values[name] = numbers
+    assert set(values) == set(bench.BURST_SOURCES)
+
+    # each cancelling source has the same frequency, the opposite amplitude, and starts whole periods later
+    for name in ("vt1", "vb1", "vc1", "vt2", "vb2"):
+        _, amplitude, frequency, start = values[name]
+        _, cancel_amplitude, cancel_frequency, cancel_start = values[name + "x"]
+        assert cancel_amplitude == -amplitude and cancel_frequency == frequency
+        periods = (cancel_start - start) * frequency
+        assert periods == pytest.approx(round(periods), abs=1e-6)
+    assert values["vb1"][2] == centres[16] and values["vc1"][2] == values["vb3"][2] == centres[31]

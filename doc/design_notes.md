@@ -642,3 +642,14 @@ after the notch-off burst. Each cancelling source was given its frequency with s
 digits while its start was computed from the frequency in full, so a centre such as 5.2500123 GHz
 left a tone of a few microvolts running to the end of the run, and the relative tolerance of 2e-5
 followed it. Every source value is now passed with all its digits.
+
+## Channel change judged against the level before it
+
+The first channel-change figure timed the blocker at cap code 31's centre against its own level in
+the last 2 ns before the write, with the notch still at cap code 16. At ss, -20 C, 1.08 V with fast
+passives (a crossing outside CI), cap code 31's centre lay 0.49 GHz under cap code 16's, whose
+skirt already held the blocker down, and the blocker ended only 24.1 dB under that level although
+the trim had read 47.8 dB of depth there. The bench failed as "not settled". The notch-off burst now
+holds the blocker at cap code 16's centre and then at cap code 31's, and the change is timed
+against cap code 31's notch-off level, as the rejection is. The change burst starts 4 ns before the
+write instead of 6.5 ns, because no level before the write is fitted any more.
