@@ -74,11 +74,12 @@ def note(text):
     print(text, flush=True)
 
 
-def finish(reader):
+def finish(reader, close=True):
     reader.check_repeat()
     if reader.fallbacks:
         note(f"{reader.fallbacks} operating points converged only by the transient fallback")
-    reader.close()
+    if close:
+        reader.close()
 
 
 def ring_code(working_code):
@@ -951,7 +952,9 @@ def run_serial():
     figure("change_settle_ns", settle * 1e9)
 
     reader.alter("vserial dc = 0")
-    finish(reader)
+    # the circuit is left loaded: ngspice's cleanup of a d_cosim instance can deadlock with icarus's thread,
+    # so the process ends without it
+    finish(reader, close=False)
 
 BENCHES = {
     "model": run_model, "fast": run_fast, "curves": run_curves, "trim": run_trim, "ring": run_ring, "tones": run_tones,
@@ -973,4 +976,11 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    status = main(sys.argv[1:])
+    # a run that loaded the interface must not reach ngspice's cleanup of it, which can hang, so the
+    # serial bench leaves by _exit once its output is out
+    if sys.argv[1:] == ["serial"]:
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os._exit(status)
+    sys.exit(status)

@@ -653,3 +653,13 @@ the trim had read 47.8 dB of depth there. The bench failed as "not settled". The
 holds the blocker at cap code 16's centre and then at cap code 31's, and the change is timed
 against cap code 31's notch-off level, as the rejection is. The change burst starts 4 ns before the
 write instead of 6.5 ns, because no level before the write is fitted any more.
+
+## Icarus's thread at ngspice's cleanup
+
+One serial run of a CI run at ss_hot printed every figure and then never ended. All three threads
+waited on condition variables: ngspice's cleanup of the d_cosim instance (cleanup and
+cr_yield_to_sim in ivlng.so) waited for the Icarus thread, which waited in next_advance_cb for
+ngspice to advance. The same bench had ended normally in four runs at that corner before. The
+serial bench now leaves its circuit loaded and ends its process with _exit once its output is
+flushed, so that the cleanup never runs. Figures and the repeat of the first reading come before
+it, so nothing that is judged is skipped.
