@@ -584,8 +584,8 @@ Review of the serial trim interface
 The RTL of notch_spi and its logic, flow and serial benches were reviewed against the interface's
 contract before the CI run, by a reviewer with no part in them, who planted each slip below in a
 copy of the project and ran the bench that should catch it. The RTL met the contract. The logic
-bench caught the planted fault of the table read with the old cap code (1,122 failures), and the
-serial bench refused the same slip at the pins.
+bench caught the planted fault of the table read with the old cap code (1,122 failures, and 1,794
+after the changes below), and the serial bench refused the same slip at the pins.
 
 .. list-table::
    :header-rows: 1
@@ -644,3 +644,12 @@ recovery 8.61 ns and removal 10.89 ns, rst_n 7.70 ns against its 10 ns bound, co
 routed netlist through the logic bench with 0 failures, the serial deck's port and bit order with
 c and d moving on one step 1.07 ns after the master's edge, and notch_settle_time on synthetic
 traces within the 0.75 ns that its window and hop allow.
+
+The serial bench was also run once outside CI at three crossings, with a private configuration
+that includes signoff/gienotch.toml and adds the corners. At ss, -20 C, 1.08 V with fast passives
+the first channel-change figure failed, because it was timed against the blocker's level before
+the write, which the old notch's skirt already held down (design notes, "Channel change judged
+against the level before it"). Timed against the notch-off level, that crossing gave 19.75 ns with
+25.3 dB at the end of the 20 ns run, the least margin of any case, and it is on signoff/pending.
+With the bench of commit c36e527 the other two crossings gave 27.07 dB of rejection and 7.75 ns of
+settling at ff, -20 C, 1.32 V with slow passives, and 27.17 dB and 6.75 ns at ff, 85 C, 1.08 V.

@@ -94,8 +94,8 @@ the chain. Everything else stays schematic, with estimated wire loads and juncti
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit e477398 with an empty
-HOME, on 8 cores. In every row the core (notch_tank and notch_dac) is simulated from its capacitance
+Every figure below comes from one run, `.ci/run` on a clean clone of commit c36e527 with an empty
+HOME and CI=true, on 8 cores, with nothing else running on the machine. In every row the core (notch_tank and notch_dac) is simulated from its capacitance
 extraction by Magic, and the other blocks from their schematics with estimated wire loads.
 signoff's table labels these rows "met on the schematic", while its notes name the five blocks
 simulated from their SPICE netlists and each run's cells file holds the core as extracted. Corners
@@ -131,6 +131,8 @@ with their minimum and maximum.
 | Largest centre gap model to chain, 32 cap codes (%) | at most 2 | 0.0035 | 0.0027 | 0.0039 | 0.0040 |
 | Working-code gap model to chain (project row) | at most 1 | 0 | 0 | 0 | 0 |
 | Working-code gap fast to full procedure on the chain (project row) | at most 1 | 0 | 0 | 0 | 0 |
+| Blocker rejection with the codes written through notch_spi in the run (dB) | at least 25 | 30.2 | 27.3 | 31.3 | 31.4 |
+| Channel change from cap code 16 to 31 through notch_spi, settling (ns) | at most 50 (project row) | 6.5 | 10.3 | 10.0 | 3.8 |
 
 The same run held the rows at crossings and over mismatch, all with fixed seeds:
 
@@ -145,30 +147,51 @@ The same run held the rows at crossings and over mismatch, all with fixed seeds:
 | Smallest DAC step, 8 samples at tt | at least 0.1 LSB | 0.775 LSB least |
 | Depth after trim, 8 samples at ff_cold (project rows) | at least 25 dB, 3 codes | 32.8 dB least, 3 codes in every sample |
 
+notch_spi, the serial trim interface, was judged in the same run by its own benches, which have no
+analog corner:
+
+| Row | Limit | Result |
+|---|---|---|
+| Mismatches against the reference model, RTL and synthesized netlist | 0 | 0 (1,119 frames and 75,550 checks on each) |
+| Unknown outputs after reset, RTL and netlist | 0 | 0 |
+| DRC and antenna violations after routing in the stock flow | 0 | 0 |
+| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 | 0.382 (hold; setup 1.720) |
+| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.129 (hold; setup 3.614) |
+| Code pins of the routed block not driven from flops (project row) | 0 | 0 |
+
+The routed block has 1,343 cells (fillers left out) on 26,955 um2 at 45 % utilisation.
+
 The drawn blocks passed their own configurations in the same run: notch_tank (19,394 um2) with
 zero DRC errors, an LVS match and a tuning ratio of 1.27 between its series resonances at cap codes 0 and 31, and notch_dac (26,022 um2) with zero DRC errors, an LVS match and
 a smallest step of 0.92 LSB, each at all four corners. Both layouts are pictured in doc/.
 
 The run ended SIGNOFF PASS for notch_tank and notch_dac and SIGNOFF OPEN for gienotch, whose
-failures are all on signoff/pending: the three field rows and the six rows of the serial trim
-interface, which is not built yet. The field rows stay open after three recorded attempts (design
-notes, "Room trim over the field, three attempts"): at ss and 85 C the pair needs two to four
-codes more than the reference gives, and at ff, 85 C, 1.32 V one to two codes less. The three
-planted faults were caught: the DAC's dump switches on the true bit line and the tank pair's
-missing via by LVS, the cascode gate's decoupling on the pin side of its filter resistor by
-s21_4g, and a coil series loss scaled per 1 nH instead of 2 nH by model_codes. The stretch row
-nf_avg_stretch is missed at tt (3.92 dB against 3.5 dB) now that the noise row takes the notch at
-its lowest centre in use; it gates nothing. The desense stretch row is a make target that CI does
-not run; its last run gave 1.76 dB against 8 dB (on signoff/pending, with its run). The whole run
-took 2,024 s (34 minutes) of wall time on 8 cores with 195 minutes of CPU time (193.9 user, 1.4
-system). Other simulations ran on the same machine during that run, so the CPU time is inflated
-by an unknown share, and it lies above the 150 CPU-minutes that a 2-core CI machine allows within
-its 120 minutes. The field bench, with 14 runs, and the trim bench, with 22, take most of it.
+failures are all on signoff/pending: the three field rows. They stay open after three recorded
+attempts (design notes, "Room trim over the field, three attempts"): at ss and 85 C the pair needs
+two to four codes more than the reference gives, and at ff, 85 C, 1.32 V one to two codes less.
+The four planted faults were caught: the DAC's dump switches on the true bit line and the tank
+pair's missing via by LVS, the cascode gate's decoupling on the pin side of its filter resistor by
+s21_4g, a coil series loss scaled per 1 nH instead of 2 nH by model_codes, and the interface's
+auto-mode DAC code looked up with the cap code from before the write by logic_bench. The stretch
+row nf_avg_stretch is missed at tt (3.92 dB against 3.5 dB); it gates nothing. The desense stretch
+row is a make target that CI does not run; its last run gave 1.76 dB against 8 dB (on
+signoff/pending, with its run). The serial bench was also run once outside CI at three crossings
+(`signoff sim` with the bench of commit c36e527, or 7408c83 for the first): 19.75 ns of settling at
+ss, -20 C, 1.08 V with fast passives, where the blocker was held only 25.3 dB under its notch-off
+level at the end of the 20 ns run, 7.75 ns with 27.07 dB of rejection at ff, -20 C, 1.32 V with
+slow passives, and 6.75 ns with 27.17 dB at ff, 85 C, 1.08 V. The first case is on
+signoff/pending.
+
+The whole run took 1,373 s (23 minutes) of wall time on 8 cores with 146.8 minutes of CPU time
+(145.8 user, 1.0 system), alone on the machine, so a 2-core machine needs about 75 minutes. The
+serial bench takes about 7 CPU-minutes at each corner, most of it in the 40 ns of tone bursts at
+steps near 1.7 ps, and the stock flow 6.5 CPU-minutes.
 
 ## Set-up and use
 
-On a machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in
-`$PYTHON_EXE`) and the `signoff` command, two commands do all the set-up:
+On a machine with ngspice, Icarus Verilog, Yosys, the stock OpenROAD flow under `$FLOW_HOME`, the
+IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) and the `signoff`
+command, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|

@@ -26,6 +26,10 @@ deepest rejection into a calibration table.
   pad                  Ls
                        |
                       vss
+
+  rst_n, sclk, cs_n, sdi --> notch_spi --> en, c0 to c4, d0 to d5
+                                 |
+                                sdo
 ```
 
 Every figure below says where it comes from. "Extracted" means a simulation of the whole chain
@@ -43,9 +47,12 @@ notch (gienotch/model.py), whose parameters come from block simulations at the s
 | vdd | supply | 1.2 V (1.08 to 1.32 V) | LNA and notch |
 | vddb | supply | as vdd | test buffer, not counted in the IP's power |
 | vss | ground | 0 V | |
-| en | in | CMOS, high for notch on | closes the bank's base cell and turns on the DAC and its reference; raise it after the bias pins |
-| c0 to c4 | in | CMOS | cap code, c0 the least significant; a higher code lowers the centre |
-| d0 to d5 | in | CMOS | DAC code, d0 the least significant; 0.5 to 1.5 times the nominal tail current |
+| rst_n | in | CMOS | asynchronous reset of notch_spi, active low |
+| sclk, cs_n, sdi | in | CMOS | SPI mode 0 into notch_spi, sclk up to 50 MHz |
+| sdo | out | CMOS | read data of notch_spi, low outside the data bits of a read |
+| en | in | CMOS, high for notch on | closes the bank's base cell and turns on the DAC and its reference; raise it after the bias pins; driven by notch_spi |
+| c0 to c4 | in | CMOS | cap code, c0 the least significant; a higher code lowers the centre; driven by notch_spi |
+| d0 to d5 | in | CMOS | DAC code, d0 the least significant; 0.5 to 1.5 times the nominal tail current; driven by notch_spi |
 | vb_lna | in | 1.2 V through 50 ohm | M1 bias replica |
 | vb_cas | in | 1.2 V through 50 ohm | cascode gate, filtered on chip by about 2 kohm and 10 pF; 0.12 V above vdd at the lowest supply |
 | vb_pair | in | 0.82 V through 50 ohm | gates of the cross-coupled pair |
@@ -328,7 +335,48 @@ The tester trims each cap code and writes its working code into the table entry 
 then writes 0x03 to the control register (en and auto) and selects the channel by writing the cap
 code. The bias pins must be present before en is written high.
 
-FLOW_AND_CHANNEL_PLACEHOLDER
+### Routed block
+
+The figures come from the flow bench of the CI run on commit c36e527 (`.ci/run`, 8 cores), which
+runs the stock OpenROAD flow on ihp-sg13g2 with both corners and then times the routed block with
+its parasitics, one corner at a time.
+
+| Figure | Value |
+|---|---|
+| Cells, fillers left out | 1,343 (240 flops) |
+| Area (um2) | 26,955, at 45 % utilisation |
+| DRC and antenna violations after routing | 0 |
+| Worst setup slack, slow and fast corner (ns) | 1.720 and 3.614 |
+| Worst hold slack, slow and fast corner (ns) | 0.382 and 0.129 |
+| Code pins not driven from flops | 0 |
+
+The tightest setup path runs from sdi through the address compare and the 32-to-1 table read into
+d[0], with half a period less the 5 ns input budget. One flow run takes about 4 minutes of wall
+time and 6.5 CPU-minutes on 2 threads.
+
+![notch_spi](notch_spi_layout.png)
+
+### Channel change
+
+The serial bench runs the extracted chain with notch_spi inside ngspice (Icarus through d_cosim),
+its outputs bridged onto the code pins at vdd levels with 100 ps edges. On one die it trims cap
+codes 16 and 31 with the tester procedure, then in one transient resets the interface, writes both
+table entries and cap code 16, measures the blocker with the notch off, writes en and auto, and
+measures it with the notch on 300 ns later. It then writes cap code 31, which moves c and d on one
+edge, and times the blocker at cap code 31's centre until it stays 25 dB under its notch-off level.
+The time counts from the master's 16th rising edge and so includes about 1.1 ns of the interface's
+output delay in the simulation. Figures from the same CI run:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Working codes written, cap codes 16 and 31 | 41, 43 | 41, 45 | 44, 48 | 38, 38 |
+| Blocker rejection at cap code 16 (dB) | 30.2 | 27.3 | 31.3 | 31.4 |
+| Settling after the write of cap code 31 (ns) | 6.5 | 10.3 | 10.0 | 3.8 |
+| Rejection at cap code 31, 20 ns after the write (dB) | 30.5 | 31.9 | 38.1 | 29.3 |
+
+The rejection reads 0.4 to 0.7 dB under the tones bench's at the same codes, because the serial
+transient's step is set by trap's truncation error (near 1.7 ps in the bursts) rather than held at
+2 ps.
 
 ## Blocker desense
 

@@ -623,7 +623,8 @@ tolerance of 1e-4 that error let the step grow to 3 ps inside a burst, and the r
 on-run at tt fell from 30.66 dB (fixed 2 ps) to 27.53 dB, because trap shifts the high-Q notch
 (batch runs of the serial chain at cap code 16 and code 41, circuits of commit 90ea9d7). At 2e-5
 the step stays near 1.7 ps inside a burst and the same run gave 30.49 dB, while between bursts it
-grows to 1 ns. The transient at tt then took 313 s of CPU for 24,088 points.
+grows to 1 ns. In a `signoff sim` of the serial bench at tt on the benches of commit 7fd1065 the
+transient took 313 s of CPU for 24,088 points.
 
 ## Frame flops and a reset at time zero
 
