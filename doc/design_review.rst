@@ -653,3 +653,22 @@ against the level before it"). Timed against the notch-off level, that crossing 
 25.3 dB at the end of the 20 ns run, the least margin of any case, and it is on signoff/pending.
 With the bench of commit c36e527 the other two crossings gave 27.07 dB of rejection and 7.75 ns of
 settling at ff, -20 C, 1.32 V with slow passives, and 27.17 dB and 6.75 ns at ff, 85 C, 1.08 V.
+
+Claims of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The README and datasheet claimed 25 dB for any 5.15 to 5.85 GHz blocker, though the notch is
+       narrower than the centre step, and an RTL reset with no condition on cs_n.
+     - minor
+     - Both statements narrowed.
+     - Nothing; documents only.

@@ -6,8 +6,10 @@ buffer into 50 ohm. A series L1-C-L2 notch hangs from the cascode source to the 
 At its resonance it steers the signal current of the input device away from the cascode, and a
 cross-coupled pair across the capacitor bank cancels the loss of the coils and switches. A
 production tester finds the notch with a test tone and trims the pair's tail current, so that a
-5.15 to 5.85 GHz WLAN blocker is removed by at least 25 dB. Supply is 1.2 V (1.08 to 1.32 V) over
--20 to 85 C.
+blocker at the notch centre of a trimmed cap code is removed by at least 25 dB. The centres of the
+32 cap codes cover the 5.15 to 5.85 GHz WLAN band, but the notch is narrower than the step between
+adjacent centres, so a blocker between two centres can be removed by less than 25 dB. Supply is
+1.2 V (1.08 to 1.32 V) over -20 to 85 C.
 
 ```
                       vdd
@@ -153,7 +155,7 @@ analog corner:
 | Row | Limit | Result |
 |---|---|---|
 | Mismatches against the reference model, RTL and synthesized netlist | 0 | 0 (1,119 frames and 75,550 checks on each) |
-| Unknown outputs after reset, RTL and netlist | 0 | 0 |
+| Unknown outputs after a reset with the inputs unknown until it, RTL and netlist | 0 | 0 |
 | DRC and antenna violations after routing in the stock flow | 0 | 0 |
 | Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 | 0.382 (hold; setup 1.720) |
 | Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.129 (hold; setup 3.614) |

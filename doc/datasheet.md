@@ -1,14 +1,16 @@
 # gienotch datasheet
 
-gienotch is a 3.1 to 4.8 GHz low-noise amplifier for a UWB presence-radar sensor on IHP SG13G2,
-with a tunable, Q-enhanced notch that removes a 5.15 to 5.85 GHz WLAN blocker by at least 25 dB. An
-inductively degenerated cascode drives the gates of an I/Q mixer pair and a source-follower test
-buffer into 50 ohm. A series L1, capacitor bank, L2 branch hangs from the cascode source to the
-decoupled supply. At its resonance it takes the signal current of the input device away from the
-cascode, and a cross-coupled pair across the bank cancels the loss of the coils and switches. A
-5-bit cap code sets the notch centre and a 6-bit DAC code sets the pair's tail current. A
-production tester finds the centre of each cap code with a test tone and writes the DAC code of
-deepest rejection into a calibration table.
+gienotch is a 3.1 to 4.8 GHz low-noise amplifier for a UWB presence-radar sensor on IHP SG13G2, with
+a tunable, Q-enhanced notch that removes a blocker at the notch centre of a trimmed cap code by at
+least 25 dB. The centres of the 32 cap codes cover the 5.15 to 5.85 GHz WLAN band, but the notch is
+narrower than the step between adjacent centres, so a blocker between two centres can be removed by
+less than 25 dB. An inductively degenerated cascode drives the gates of an I/Q mixer pair and a
+source-follower test buffer into 50 ohm. A series L1, capacitor bank, L2 branch hangs from the
+cascode source to the decoupled supply. At its resonance it takes the signal current of the input
+device away from the cascode, and a cross-coupled pair across the bank cancels the loss of the coils
+and switches. A 5-bit cap code sets the notch centre and a 6-bit DAC code sets the pair's tail
+current. A production tester finds the centre of each cap code with a test tone and writes the DAC
+code of deepest rejection into a calibration table.
 
 ```
                       vdd
@@ -313,7 +315,10 @@ samples it.
 | 0x7F | identification, read only | 7:0 | 0x4E |
 
 Undefined bits read 0. Writes to undefined or read-only addresses change nothing, and reads of
-undefined addresses return 0. After reset the pins hold en low, cap code 0 and DAC code 32.
+undefined addresses return 0. After reset the pins hold en low, cap code 0 and DAC code 32. In an
+RTL simulation the frame flops (bit counter, shift register, read state and sdo) clear only on a
+falling edge of rst_n & ~cs_n, so a testbench must not hold cs_n high from time zero through its
+first reset; silicon and the synthesized netlist clear them on the level.
 
 ### Serial timing
 
